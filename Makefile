@@ -1,0 +1,36 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/asdm.toml
+CORNER ?= tt_1v80_27C
+PYTHON ?= python3
+
+.PHONY: all rtl test main signoff logic flow clean
+
+all: rtl
+
+# CONTROLLER FOR THE CO-SIMULATED BENCHES
+rtl: build/rtl/asdm_ctrl.vvp
+
+build/rtl/asdm_ctrl.vvp: rtl/asdm_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# PROJECT TESTS
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# MAIN BENCH AT ONE CORNER
+main: rtl
+	$(SIGNOFF) sim $(CONFIG) main --corner $(CORNER)
+
+# WHOLE SIGN-OFF
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+logic:
+	bash tb/run_logic.sh
+
+flow:
+	bash flow/run_flow.sh
+
+clean:
+	rm -rf build

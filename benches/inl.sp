@@ -1,0 +1,45 @@
+* inl: duty-cycle linearity over seven input levels, endpoint fit
+.include ../blocks/asdm.spice
+.param vdd=1.8 cpd=2p
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+IREF vdd iref 2u
+CREF iref 0 1p
+
+* PHOTODIODE
+XPD 0 pd sky130_fd_pr__diode_pw2nd_05v5 area={cpd/0.95f} perim={4*sqrt(cpd/0.95f)}
+IPD pd 0 1u
+
+* STATIC PINS: CODE 01, NORMAL MODE
+VHYS1 hys1s 0 0
+RHYS1 hys1s hys1 100
+VHYS0 hys0s 0 {vdd}
+RHYS0 hys0s hys0 100
+VTEST tests 0 0
+RTEST tests test 100
+
+* DEVICE UNDER TEST
+xdut vdd 0 pd iref hys1 hys0 test out asdm
+COUT out 0 50f
+
+* START NEAR THE OPERATING POINT
+.ic v(xdut.vint)=0.9 v(xdut.x)=0.9
+
+.control
+set num_threads=1
+save v(out)
+let index = 0
+* Each level runs for nine periods of a 0.6 MHz mid-scale carrier, the slowest
+* that the carrier row allows, so three settle and three more are measured.
+foreach level 0.05 0.20 0.35 0.50 0.65 0.80 0.95
+  let index = index + 1
+  let iin_level = $level * 2e-6
+  alter @ipd[dc] = iin_level
+  let stop = 9 / (4 * $level * (1 - $level) * 0.6e6)
+  tran 0.5n $&stop
+  wrdata inl_{$&index}.txt v(out)
+  wrdata inl_{$&index}_iin.txt iin_level
+end
+.endc
+.end

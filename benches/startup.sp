@@ -1,0 +1,43 @@
+* startup: time to a steady carrier from a supply ramp and from a forced dead state
+.include ../blocks/asdm.spice
+.param vdd=1.8 cpd=2p tramp=10u tgic=0
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 pwl(0 0 {tramp} {vdd})
+IREF vdd iref 2u
+CREF iref 0 1p
+
+* PHOTODIODE
+XPD 0 pd sky130_fd_pr__diode_pw2nd_05v5 area={cpd/0.95f} perim={4*sqrt(cpd/0.95f)}
+IPD pd 0 1u
+
+* STATIC PINS: CODE 01, NORMAL MODE
+* HYS0 follows the supply through its pin resistor, as a tie-high would.
+RHYS1 hys1 0 100
+RHYS0 vdd hys0 100
+RTEST test 0 100
+
+* DEVICE UNDER TEST
+xdut vdd 0 pd iref hys1 hys0 test out asdm
+COUT out 0 50f
+
+* FORCED DEAD STATE
+* Holds the Schmitt trigger's tail-gate net at either rail when the run starts.
+.ic v(xdut.xq.tg)={tgic*vdd}
+
+.control
+set num_threads=1
+save v(out)
+tran 0.5n 30u uic
+wrdata startup_ramp.txt v(out)
+alterparam tramp=1n
+alterparam tgic=0
+reset
+tran 0.5n 30u uic
+wrdata startup_low.txt v(out)
+alterparam tgic=1
+reset
+tran 0.5n 30u uic
+wrdata startup_high.txt v(out)
+.endc
+.end
