@@ -29,52 +29,42 @@ CCARRIER carrier 0 50f
 XCTRL vdd 0 clk test carrier 0 0 0 vdd 0 0 0 0 0 0 0 vdd
 + code0 code1 code2 code3 code4 code5 pass ctrl
 
-.tran 1n {t_end}
-.meas tran level_code0 find v(code0) at={t_read}
-.meas tran level_code1 find v(code1) at={t_read}
-.meas tran level_code2 find v(code2) at={t_read}
-.meas tran level_code3 find v(code3) at={t_read}
-.meas tran level_code4 find v(code4) at={t_read}
-.meas tran level_code5 find v(code5) at={t_read}
-.meas tran level_pass find v(pass) at={t_read}
-.meas tran supply find v(vdd) at={t_read}
-.meas tran t_test when v(test)={vdd/2} rise=1
-.meas tran t_pass when v(pass)={vdd/2} rise=1
+* times for the control section
+.csparam t_read={t_read}
+.csparam t_end={t_end}
+.csparam half={vdd/2}
 
 .control
 set num_threads=1
 save v(vdd) v(test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pass)
+tran 1n $&t_end
 
-* a measure that fails leaves these values in place
+* a measure that fails keeps the value set before it
 let supply = -1
-let t_test = -1
-let t_pass = -1
-foreach pin code0 code1 code2 code3 code4 code5 pass
-  let level_$pin = -1
-end
-run
-
-* DECODE
+meas tran supply find v(vdd) at=$&t_read
 let ok = 1
 if supply < 0
   let ok = 0
 end
+
+* DECODE
 let high = supply * 0.8
 let low = supply * 0.2
-let code = 0
-let pass = 0
+let code_value = 0
+let pass_flag = 0
 let undefined = 0
 let weight = 1
 foreach pin code0 code1 code2 code3 code4 code5 pass
-  let level = level_$pin
+  let level = -1
+  meas tran level find v($pin) at=$&t_read
   if level < 0
     let ok = 0
   end
   if level > high
     if weight < 64
-      let code = code + weight
+      let code_value = code_value + weight
     else
-      let pass = 1
+      let pass_flag = 1
     end
   else
     if level > low
@@ -85,16 +75,25 @@ foreach pin code0 code1 code2 code3 code4 code5 pass
 end
 
 if ok
-  echo "code = $&code"
-  echo "pass = $&pass"
+  echo "code = $&code_value"
+  echo "pass = $&pass_flag"
   echo "undefined = $&undefined"
 end
 
 * FIRST PASS EDGE
-if t_test > 0
-  if t_pass > t_test
-    let valid_clocks = (t_pass - t_test) / 62.5e-9
-    echo "valid_clocks = $&valid_clocks"
+* in clocks after TEST crosses half the supply, only where PASS rises
+let pass_peak = -1
+meas tran pass_peak max v(pass)
+if pass_peak > high
+  let t_test = -1
+  let t_pass = -1
+  meas tran t_test when v(test)=$&half rise=1
+  meas tran t_pass when v(pass)=$&half rise=1
+  if t_test > 0
+    if t_pass > t_test
+      let valid_clocks = (t_pass - t_test) / 62.5e-9
+      echo "valid_clocks = $&valid_clocks"
+    end
   end
 end
 .endc
