@@ -8,8 +8,11 @@ IREF vdd iref 2u
 CREF iref 0 1p
 
 * PHOTODIODE
+* The light comes on 2 us after the supply is up. With it on from zero, the
+* photocurrent forward-biases the kit's junction model before inswap conducts,
+* and ngspice stops with a time step too small at PD.
 XPD 0 pd sky130_fd_pr__diode_pw2nd_05v5 area={cpd/0.95f} perim={4*sqrt(cpd/0.95f)}
-IPD pd 0 1u
+IPD pd 0 pwl(0 0 {tramp+2u} 0 {tramp+2.1u} 1u)
 
 * STATIC PINS: CODE 01, NORMAL MODE
 * HYS0 follows the supply through its pin resistor, as a tie-high would.
@@ -27,7 +30,7 @@ COUT out 0 50f
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(xdut.xq.tg)
 tran 0.5n 30u uic
 wrdata startup_ramp.txt v(out)
 alterparam tramp=1n
@@ -35,9 +38,11 @@ alterparam tgic=0
 reset
 tran 0.5n 30u uic
 wrdata startup_low.txt v(out)
+meas tran tg_low_1ns_v find v(xdut.xq.tg) at=1n
 alterparam tgic=1
 reset
 tran 0.5n 30u uic
 wrdata startup_high.txt v(out)
+meas tran tg_high_1ns_v find v(xdut.xq.tg) at=1n
 .endc
 .end
