@@ -4,31 +4,24 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
-from measure import MeasureError, duty_cycle, endpoint_fit, read_columns, read_scalar  # noqa: E402
+from measure import duty_cycle, endpoint_fit, read_columns, read_scalar, run_folder, run_post  # noqa: E402
 
 FEEDBACK_CURRENT = 2e-6
 LEVELS = 7
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    inputs, duties = [], []
+def figures():
+    folder, vdd = run_folder()
+    inputs, duties, lines = [], [], []
     for index in range(1, LEVELS + 1):
         wave = read_columns(os.path.join(folder, f"inl_{index}.txt"), ["out"])
         duty, frequency, _, _ = duty_cycle(wave["time"], wave["out"], vdd)
         inputs.append(read_scalar(os.path.join(folder, f"inl_{index}_iin.txt")) / FEEDBACK_CURRENT)
         duties.append(duty)
-        print(f"level_{index}_duty_pct = {100 * duty:.4f}")
-        print(f"level_{index}_fc_mhz = {frequency / 1e6:.4f}")
+        lines += [(f"level_{index}_duty_pct", 100 * duty), (f"level_{index}_fc_mhz", frequency / 1e6)]
     inl, offset, gain = endpoint_fit(inputs, duties)
-    print(f"inl_pct = {inl:.4f}")
-    print(f"offset_pct = {offset:.4f}")
-    print(f"gain_err_pct = {gain:.4f}")
+    return lines + [("inl_pct", inl), ("offset_pct", offset), ("gain_err_pct", gain)]
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"inl: {error}")
+    run_post("inl", figures)

@@ -6,14 +6,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
-from measure import MeasureError, duty_cycle, edge_skew, read_columns, read_scalar  # noqa: E402
+from measure import duty_cycle, edge_skew, read_columns, read_scalar, run_folder, run_post  # noqa: E402
 
 FEEDBACK_CURRENT = 2e-6
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+def figures():
+    folder, vdd = run_folder()
     iin = read_scalar(os.path.join(folder, "main_iin.txt"))
     wave = read_columns(os.path.join(folder, "main.txt"), ["out", "vint", "ivdd"])
     duty, frequency, first, last = duty_cycle(wave["time"], wave["out"], vdd)
@@ -24,15 +23,14 @@ def main():
     charge = np.trapezoid(-wave["ivdd"][inside], wave["time"][inside])
     power = vdd * charge / (wave["time"][inside][-1] - wave["time"][inside][0])
 
-    print(f"duty_pct = {100 * duty:.4f}")
-    print(f"duty_err_pct = {100 * abs(duty - iin / FEEDBACK_CURRENT):.4f}")
-    print(f"fc_mhz = {frequency / 1e6:.4f}")
-    print(f"skew_ns = {skew * 1e9:.4f}")
-    print(f"power_uw = {power * 1e6:.3f}")
+    return [
+        ("duty_pct", 100 * duty),
+        ("duty_err_pct", 100 * abs(duty - iin / FEEDBACK_CURRENT)),
+        ("fc_mhz", frequency / 1e6),
+        ("skew_ns", skew * 1e9),
+        ("power_uw", power * 1e6),
+    ]
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"main: {error}")
+    run_post("main", figures)

@@ -4,25 +4,19 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
-from measure import MeasureError, read_columns, settling_time  # noqa: E402
+from measure import read_columns, run_folder, run_post, settling_time  # noqa: E402
 
 CASES = ("ramp", "low", "high")
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    times = []
+def figures():
+    folder, vdd = run_folder()
+    times = {}
     for case in CASES:
         wave = read_columns(os.path.join(folder, f"startup_{case}.txt"), ["out"])
-        start = settling_time(wave["time"], wave["out"], vdd)
-        print(f"start_{case}_us = {start * 1e6:.3f}")
-        times.append(start)
-    print(f"start_us = {max(times) * 1e6:.3f}")
+        times[case] = settling_time(wave["time"], wave["out"], vdd)
+    return [(f"start_{case}_us", value * 1e6) for case, value in times.items()] + [("start_us", max(times.values()) * 1e6)]
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"startup: {error}")
+    run_post("startup", figures)

@@ -1,6 +1,9 @@
 """Waveform measurements shared by the modulator benches."""
 
 import math
+import os
+import sys
+import warnings
 
 import numpy as np
 
@@ -9,14 +12,28 @@ class MeasureError(ValueError):
     """The waveform does not hold what the measurement needs."""
 
 
+# POST SCRIPTS
+
+def run_folder():
+    """The folder of the run that signoff hands a post script, and the corner's supply."""
+    return os.environ.get("SIGNOFF_DIR", "."), float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def run_post(bench, figures):
+    """Print the bench's figures, or nothing and a non-zero exit when a measurement fails."""
+    try:
+        lines = figures()
+    except MeasureError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
 # WAVEFORM FILES
 
 def read_columns(path, names):
     """Read an ngspice wrdata file into {name: array}; every column pair is (time, value)."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
+    data = _load(path)
     if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
         raise MeasureError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
     if not np.all(np.isfinite(data)):
@@ -29,12 +46,19 @@ def read_columns(path, names):
     return columns
 
 
+def _load(path):
+    # An empty file gives a warning and no rows; the callers reject it.
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        try:
+            return np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"cannot read {path}: {error}") from None
+
+
 def read_scalar(path):
     """The value of a constant vector that ngspice's wrdata wrote, one row or a whole scale."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
+    data = _load(path)
     if data.shape[0] < 1 or data.shape[1] != 2 or not np.all(np.isfinite(data[:, 1])):
         raise MeasureError(f"{path} does not hold one finite value")
     if np.ptp(data[:, 1]) > 1e-9 * abs(data[0, 1]):

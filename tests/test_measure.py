@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 from measure import (  # noqa: E402
     MeasureError, crossings, duty_cycle, edge_skew, endpoint_fit, read_columns, read_scalar, settled_start,
-    settling_time,
+    run_post, settling_time,
 )
 
 VDD = 1.8
@@ -196,3 +196,19 @@ def test_a_scalar_written_over_a_scale(tmp_path):
     path.write_text("0 2e-6\n1e-9 3e-6\n")
     with pytest.raises(MeasureError):
         read_scalar(path)
+
+
+# POST SCRIPTS
+
+def test_post_prints_its_figures(capsys):
+    run_post("bench", lambda: [("fc_mhz", 0.77), ("skew_ns", -0.2)])
+    assert capsys.readouterr().out == "fc_mhz = 0.77\nskew_ns = -0.2\n"
+
+
+def test_post_that_cannot_measure_prints_nothing_and_fails(capsys):
+    def figures():
+        raise MeasureError("no edges")
+    with pytest.raises(SystemExit) as stop:
+        run_post("bench", figures)
+    assert stop.value.code == "bench: no edges"
+    assert capsys.readouterr().out == ""
