@@ -33,7 +33,7 @@ foreach capacitance 0.5p 2p 5p
   let index = index + 1
   alterparam cpd=$capacitance
   reset
-  tran 0.5n 36u
+  tran 0.5n 45u
   wrdata overrange_{$&index}.txt v(out) v(xdut.x)
 end
 .endc

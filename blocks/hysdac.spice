@@ -15,24 +15,24 @@ XM7 VSS VCM SM SM sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 XM8 GLO GLO SB SB sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM9 GHI NH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM10 GLO NH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1 ST SM VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ 4 uA, dV/2 above SM
-XR2 SM SR VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ 2 uA through two units, dV/2 below SM
-XR3 SR SB VSS sky130_fd_pr__res_high_po w=0.35 l=9
+XR1 ST SM VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ 4 uA, dV/2 above SM
+XR2 SM SR VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ 2 uA through two units, dV/2 below SM
+XR3 SR SB VSS sky130_fd_pr__res_high_po w=0.35 l=12
 
 * REPLICA PAIR
-XM11 BR GHI VNR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the schmitt's input devices
-XM12 BR GHI VPR VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM13 TGR GLO VNR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM14 TGR GLO VPR VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM15 VPR TGR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM16 VNR TGR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM11 BR GHI VNR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the schmitt's input devices
+XM12 BR GHI VPR VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.65 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM13 TGR GLO VNR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 TGR GLO VPR VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.65 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM15 VPR TGR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XM16 VNR TGR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * UNIT MIRROR
-XM17 BR BR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM18 IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM19 IH G0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM20 IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM21 IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM17 BR BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wide, so a unit keeps saturation with IH near B at its high level
+XM18 IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM19 IH G0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM20 IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM21 IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * CODE SWITCHES
 * A unit is turned off at its gate, so no switch sits in the output's headroom.
