@@ -56,7 +56,124 @@ Pins
 Characteristics
 ---------------
 
-@CHARACTERISTICS@
+Figures are from run S1 (the whole sign-off run named in the README) unless a
+row names another run. Conditions: code 01, Cpd = 2 pF, 1 uA in, normal mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_1v80_27C
+     - ss_1v70_m20C
+     - ff_1v90_85C
+     - Limit
+   * - Duty cycle at 1 uA
+     - 50.043%
+     - 50.366%
+     - 50.088%
+     - 50 +/- 1% at tt, +/- 2%
+   * - INL, endpoint fit, 5% to 95%
+     - 0.0075% FS
+     - 0.0015% FS
+     - 0.0076% FS
+     - 0.2% FS
+   * - Offset, untrimmed
+     - 0.001% FS
+     - -0.002% FS
+     - 0.051% FS
+     - reported
+   * - Gain error, untrimmed
+     - 0.098%
+     - 0.736%
+     - 0.059%
+     - reported
+   * - Carrier at mid-scale
+     - 0.823 MHz
+     - 1.107 MHz
+     - 1.377 MHz
+     - 0.5 to 2 MHz
+   * - Carrier at 5% and 95%
+     - 0.149, 0.164 MHz
+     - 0.215, 0.181 MHz
+     - 0.266, 0.259 MHz
+     -
+   * - Edge skew
+     - -0.058 ns
+     - -0.019 ns
+     - -0.048 ns
+     - 1 ns
+   * - Supply power (VDD and IREF)
+     - 192.5 uW
+     - 140.7 uW
+     - 262.6 uW
+     - 250 uW at tt
+   * - Hysteresis, codes 00, 01, 10, 11
+     - 60, 129, 201, 288 mV
+     - 59, 86, 115, 154 mV
+     - 40, 85, 122, 151 mV
+     - 80 to 160 mV at 01
+   * - Quantizer delay at 10 mV, rise and fall
+     - 5.21, 6.81 ns
+     - 6.44, 5.98 ns
+     - 5.76, 4.90 ns
+     - 5 ns (missed)
+   * - VCM
+     - 0.864 V
+     - 0.793 V
+     - 0.938 V
+     -
+   * - Schmitt trigger and hysdac current
+     - 11.7, 21.8 uA
+     - 5.3, 13.7 uA
+     - 20.1, 31.1 uA
+     -
+   * - Loop phase margin, Cpd 0.5 pF and 5 pF
+     - 84.1, 79.1 deg
+     - 90.8, 89.5 deg
+     - 77.9, 74.3 deg
+     - 45 deg
+   * - Input noise, 1 Hz to 10 kHz (.noise estimate)
+     - 0.218 nA rms
+     - 0.199 nA rms
+     - 0.220 nA rms
+     - 0.3 nA (stretch)
+   * - Start-up, worse of ramp and forced dead state
+     - 14.1 us
+     - 14.8 us
+     - 13.5 us
+     - 20 us
+   * - Test-mode duty, 10 mismatch samples
+     - 49.99 to 50.08%
+     - 49.97 to 50.11%
+     - 49.99 to 50.08%
+     - 49 to 51%
+   * - Test-mode code, 10 mismatch samples
+     - 10 to 19
+     - 15 to 21
+     - 17 to 31
+     - 8 to 32
+   * - Replica ratio, 30 samples, mean +/- 3 sigma
+     - -0.26 to 0.38%
+     - -0.29 to 0.41%
+     - -0.24 to 0.35%
+     - +/- 0.5%
+   * - Lowest X at 4 uA (run O1)
+     - 0.277 V (VCM - 0.59 V)
+     - 0.172 V (VCM - 0.62 V)
+     - 0.388 V (VCM - 0.55 V)
+     -
+   * - Recovery from 4 uA at 2 pF (run O1)
+     - 8.3 us
+     - 9.3 us
+     - 6.9 us
+     -
+
+Run O1 is ``signoff sim signoff/asdm.toml overrange`` at the three corners on the
+same schematic, outside CI, since no row of the specification uses it.
+
+The hysteresis ladder expands with the code, because IH lands on the self-bias
+net TG and moves both tails. The hand equation of the paper's square law misses
+it by up to 137% at ff (see the design notes).
 
 Test mode
 ---------
@@ -77,8 +194,8 @@ Plots
 
 .. image:: plots/main_waveform.png
 
-VINT and OUT at mid-scale, @PLOTRUN1@.
+VINT and OUT at mid-scale, tt_1v80_27C, main bench of run S1.
 
 .. image:: plots/duty_error.png
 
-Duty-cycle error against input level, @PLOTRUN2@.
+Duty-cycle error against input level, tt_1v80_27C, inl bench of run S1; the endpoint line takes out the slope, which leaves 0.0075% FS.

@@ -3,6 +3,8 @@ Design notes
 
 Each note is a failure met while the first transistor-level cut was built, with
 its cause and the fix taken. Figures name the bench and corner that made them.
+Unless a note says otherwise, they come from ``signoff sim signoff/asdm.toml
+BENCH --corner CORNER --samples 0`` on the schematic of the time.
 
 PARK buffer latched to a rail
 -----------------------------
@@ -52,6 +54,85 @@ Loop bench operating point with 1 GOhm
 
 The plan put 1 GOhm across cint to set the loop bench's operating point. The
 photodiode junction's own leakage flows through it: VINT sat 11 mV from VCM at
-tt_1v80_27C with 5 pF and railed at ff_1v90_85C with 5 pF (about 2.7 nA of
+tt_1v80_27C (loop bench) with 5 pF and railed at ff_1v90_85C with 5 pF (about 2.7 nA of
 leakage). The bench uses 1 MOhm instead. Its pole is near 38 kHz, and at tt with
 0.5 pF the phase margin moves by 0.014 deg (88.685 deg against 88.671 deg).
+
+Quantizer too slow and its hysteresis equation off
+--------------------------------------------------
+
+The first Schmitt trigger ran 1.4 to 5 uA a branch with 2.4 um input devices and
+a heavy tail-gate net TG. Its delay at 10 mV overdrive was 40.4 ns at tt, 34.5 ns
+at ss and 17.2 ns at ff (qdelay), against 5 ns, because B has to slew from near
+VP down to TG on gm times 10 mV before the cross-coupled pair regenerates. Its
+lower threshold also ran away once IH/ID reached about 1: IH lands on TG, both
+tails move, and at ss code 11 never switched.
+
+The fix shortens the input devices to 0.65 um (about 10 uA a branch at tt),
+moves both tails to their shortest L so TG carries a third of the gate load, and
+shrinks the output inverter that loads B. hysdac's replica follows at half size
+and its resistors grow by a third to hold the hysteresis at ss and ff. The delay
+is now 6.8 ns (tt), 6.4 ns (ss) and 5.8 ns (ff), still over the 5 ns row, and
+the hysteresis at code 01 is 129, 86 and 85 mV.
+
+The recorded attempts, in scratch decks at tt unless marked (delay in ns,
+hysteresis at code 01 in mV, equation error of the worst code in %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change from the first cut
+     - Delay
+     - Hysteresis
+     - Equation error
+   * - 0
+     - first cut
+     - 40.3
+     - 134 (ss 119, ff 102)
+     - 37 (ff 75)
+   * - 1
+     - input L 2.4 to 0.8 um, NMOS tail three times wider, pair W = 2 um
+     - 9.1
+     - 107
+     - 53
+   * - 2
+     - input L 0.5 um, short-L tails
+     - 5.4
+     - 80.7
+     - 93
+   * - 3
+     - input L 0.65 um, small output inverter, pair W = 0.6 um
+     - 4.3
+     - 79.8
+     - 89
+   * - 4
+     - attempt 3 with dV 1.33 times larger
+     - 4.8, ss 5.2, ff 4.4
+     - 100, ss 73, ff 58
+     - 79, ss 40, ff 240
+   * - 5
+     - attempt 4 with pair W = 1.2 um
+     - 5.9, ss 5.9, ff 5.2
+     - 121, ss 83, ff 78
+     - 56, ss 25, ff 153
+   * - 7
+     - NMOS L 1.8 um, so the NMOS and PMOS overdrives match
+     - 9.6
+     - 93
+     - 27
+   * - 9
+     - installed: attempt 5 with pair W = 1.6 um and 2.5/2 um hysdac units
+     - 6.8, ss 6.4, ff 5.8
+     - 129, ss 86, ff 85
+     - 51, ss 22, ff 137
+
+Faster versions lose hysteresis at ff, where the LVT PMOS threshold is 0.16 V and
+b0 reaches 0.67 V. The equation error comes mostly from the inverter ratio: with
+sqrt(Kn/Kp) near 2 the square law of Eq. 9 and Eq. 10, written for matched
+devices, overstates each threshold shift by (s + R)/(s + 1). Sizing for R near 1
+(attempt 7) brought the error at tt to 27%, but raised VCM to 1.03 V at ff, where
+the hysteresis then collapsed to 45 to 60 mV. Both rows stay open.
+
+hysdac's half-size replica draws about one branch current, so hysdac takes
+21.8 uA at tt against the plan's 8 uA.

@@ -25,7 +25,34 @@ The OTA holds the photodiode node X at VCM and integrates the photocurrent again
 
 ## Results
 
-@RESULTS@
+All figures come from one whole sign-off run on the schematic (`signoff run signoff/asdm.toml`, 25 December 2026, verdict SIGNOFF OPEN), called run S1 below and in the other documents. Nothing is extracted yet, and the model is not built. Rows with samples show the range over 10 mismatch samples (30 for the replica ratio, mean +/- 3 sigma).
+
+| row | limit | tt_1v80_27C | ss_1v70_m20C | ff_1v90_85C | source | status |
+|---|---|---|---|---|---|---|
+| duty-cycle error at mid-scale | 1% at tt, 2% | 0.043% | 0.366% | 0.088% | schematic | met |
+| INL, endpoint fit, 5% to 95% | 0.2% FS | 0.0075% | 0.0015% | 0.0076% | schematic | met |
+| offset, untrimmed | reported | 0.001% FS | -0.002% FS | 0.051% FS | schematic | measured |
+| gain error, untrimmed | reported | 0.098% | 0.736% | 0.059% | schematic | measured |
+| carrier at mid-scale | 0.5 to 2 MHz | 0.823 MHz | 1.107 MHz | 1.377 MHz | schematic | met |
+| edge skew | 1 ns | -0.058 ns | -0.019 ns | -0.048 ns | schematic | met |
+| supply power | 250 uW at tt | 192.5 uW | 140.7 uW | 262.6 uW | schematic | met at tt |
+| test-mode duty, 10 samples | 49 to 51% | 49.99 to 50.08% | 49.97 to 50.11% | 49.99 to 50.08% | schematic | met |
+| test-mode code, 10 samples | 8 to 32 | 10 to 19 | 15 to 21 | 17 to 31 | schematic | met |
+| test-mode pass, 10 samples | 1 | 1 | 1 | 1 | schematic | met |
+| test-mode code from a saturated loop | 8 to 32 | 13 | 18 | 23 | schematic | met |
+| start-up | 20 us | 14.1 us | 14.8 us | 13.5 us | schematic | met |
+| replica ratio, 30 samples, mean +/- 3 sigma | +/-0.5% | -0.26 to 0.38% | -0.29 to 0.41% | -0.24 to 0.35% | schematic | met |
+| hysteresis at code 01 | 80 to 160 mV | 128.7 mV | 86.1 mV | 85.1 mV | schematic | met |
+| hysteresis equation, worst code | 25% | 51.2% | 21.6% | 137% | schematic | missed |
+| quantizer delay at 10 mV | 5 ns | 6.81 ns | 6.44 ns | 5.76 ns | schematic | missed |
+| phase margin, 0.5 pF / 5 pF | 45 deg | 84.1 / 79.1 deg | 90.8 / 89.5 deg | 77.9 / 74.3 deg | schematic | met |
+| input noise, 1 Hz to 10 kHz (stretch) | 0.3 nA | 0.218 nA | 0.199 nA | 0.220 nA | .noise estimate | met |
+| SNDR, model | 50 dB | | | | model | not built |
+| model against transistors | 10% | | | | model | not built |
+| controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | | Icarus | met |
+| controller flow | 0 violations, slack >= 0 | 0 violations; setup 8.94 / 9.72 ns, hold 0.80 / 0.11 ns (slow / fast) | | | OpenROAD, sky130hd | met |
+
+The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Commands
 
