@@ -127,6 +127,46 @@ hysteresis at code 01 in mV, equation error of the worst code in %):
      - 129, ss 86, ff 85
      - 51, ss 22, ff 137
 
+Five more attempts after run S1 (scratch decks, delay rise and fall at tt, ss,
+ff) took the input devices to L = 0.5 to 0.6 um and grew hysdac's resistors to
+hold the hysteresis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change from the installed version
+     - Delay (ns)
+     - Hysteresis (mV)
+   * - 10
+     - input L 0.5 um, resistors 14 um
+     - tt fall 2310, ss 4.9, ff 4.3
+     - 121, 77, 74
+   * - 11
+     - input L 0.5 um, resistors 16 um
+     - tt fall 2305, ss 4.9, ff 4.3
+     - 136, 83, 82
+   * - 12
+     - attempt 11 with pair W = 2 um
+     - tt fall 2748, ss 5.2, ff 4.6
+     - 142, 85, 88
+   * - 13
+     - input L 0.55 um, resistors 15 um
+     - tt not measured, ss 5.3, ff 4.7
+     - 138, 86, 87
+   * - 14
+     - input L 0.6 um, resistors 14 um
+     - tt fall 1982, ss 5.9, ff 5.2
+     - 138, 89, 90
+
+Attempt 11 meets both rows at ss and ff, but at tt the lower threshold moves with
+the trigger's history. While Q is high, TG and IH drift down by about 2 mV/us,
+with VN held near 50 mV by the hard-on NMOS tail, so after 3 us above the
+threshold a step to 10 mV past the threshold measured on the slow triangle sits
+short of it, and B creeps for about 2 us before the latch turns. Such a quantizer
+would move its thresholds with the carrier's own period, so none of these was
+installed.
+
 Faster versions lose hysteresis at ff, where the LVT PMOS threshold is 0.16 V and
 b0 reaches 0.67 V. The equation error comes mostly from the inverter ratio: with
 sqrt(Kn/Kp) near 2 the square law of Eq. 9 and Eq. 10, written for matched

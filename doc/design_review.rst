@@ -92,8 +92,12 @@ Moderate
        the ramps on either side, against OUT at VDD/2 (model/measure.py,
        edge_skew).
      - tests/test_measure.py (2 ns and 5 ns delays in both orders give +3 ns
-       and -3 ns). The planted 2 ns outbuf delay and the extracted comparison
-       are not built yet (listed in signoff/pending).
+       and -3 ns). The planted fault slow_outbuf_pulldown (outbuf's first
+       pull-down drawn 8 um long) moved skew_ns from -0.22 to +1.91 ns and the
+       duty cycle by -0.16%, skew times carrier, at tt in a main run before the
+       Schmitt trigger's last change, and run S1's faults check sees edge_skew
+       fail under it. The comparison with the extracted steer waits for its
+       layout (listed in signoff/pending).
    * - 9
      - Over-range drove X below ground, and recovery missed 10 us.
      - An LVT NMOS clamp in inswap from VDD to X with its gate at VCL (VCM
