@@ -2,7 +2,7 @@
 
 asdm is a time-encoding light-sensor front end for SKY130 imaging and ambient-light chips. It is an asynchronous sigma-delta modulator that turns a 0 to 2 uA photodiode current into a pulse train OUT whose duty cycle is Iin / 2 uA, for 1.7 to 1.9 V and -20 to 85 C. A test mode swaps the photodiode for an on-chip half-scale replica and lets a small SystemVerilog controller count carrier cycles over a 16 us gate, so a tester reads one code and one pass flag.
 
-The circuit is hand-written SPICE on the sky130A kit's devices, one block a file in `blocks/`. Nothing is drawn yet: every figure below is from the schematic.
+The circuit is SPICE on the sky130A kit's devices, one block a file in `blocks/`. Nothing is drawn yet: every figure below is from the schematic.
 
 ## Block diagram
 
