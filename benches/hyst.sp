@@ -103,11 +103,16 @@ foreach code 0 1 2 3
   meas tran iq_lo avg i(vddq) from=1u to=2u
   meas tran iq_hi avg i(vddq) from=19u to=20u
   meas tran ih_lo avg i(vddh) from=1u to=2u
+  * a code whose thresholds were not both found writes no row, so the post script fails
+  set found = 1
   if vup = 0 or vdn = 0 or vdn >= vup
     set ok = 0
+    set found = 0
   end
   let vh = vup - vdn
-  echo "$code $&vh $b0 $id0 $ihsum" >> hyst_codes.txt
+  if $found = 1
+    echo "$code $&vh $b0 $id0 $ihsum" >> hyst_codes.txt
+  end
   if $code = 1
     let hyst_mv = vh*1000
     let schmitt_ua = max(abs(iq_lo), abs(iq_hi))*1e6

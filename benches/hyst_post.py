@@ -20,7 +20,8 @@ def main():
             lines.append(f"ih{code}_ua = {row['ih_a'] * 1e6:.3f}")
             lines.append(f"err{code}_pct = {error_pct(equation, row['vh_v']):.2f}")
         _, worst = worst_code(rows)
-    except (OSError, ValueError):
+    except (OSError, ValueError) as error:
+        print(f"hyst: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     print(f"eq_err_pct = {worst:.2f}")
