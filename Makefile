@@ -3,7 +3,7 @@ CONFIG := signoff/asdm.toml
 CORNER ?= tt_1v80_27C
 PYTHON ?= python3
 
-.PHONY: all rtl test main signoff logic flow clean
+.PHONY: all rtl test main signoff logic flow layout clean
 
 all: rtl
 
@@ -25,6 +25,16 @@ main: rtl
 # WHOLE SIGN-OFF
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
+
+# DRAWN BLOCKS
+LAYOUTS := build/gds/steer.gds
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
 
 logic:
 	bash tb/run_logic.sh

@@ -23,7 +23,7 @@ RHYS0 hys0s hys0 100
 
 * DEVICE UNDER TEST
 xhys vddh 0 nh vcm hys1 hys0 ih hysdac
-xq vddq 0 inp vcm ih q schmitt
+xq vddq 0 inp vcm ih nb q schmitt
 
 * LOAD ON Q
 * IFB's 2 uA is parked on the bias block's PARK buffer, as in the loop with Q low.

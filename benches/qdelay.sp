@@ -20,7 +20,7 @@ RHYS0 hys0s hys0 100
 
 * DEVICE UNDER TEST
 xhys vdd 0 nh vcm hys1 hys0 ih hysdac
-xq vdd 0 inp vcm ih q schmitt
+xq vdd 0 inp vcm ih nb q schmitt
 
 * LOAD ON Q
 * IFB's 2 uA is parked on the bias block's PARK buffer.

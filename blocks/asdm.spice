@@ -16,6 +16,6 @@ xfb VDD VSS PB PBC NBC IFB IREP fbsource
 xsteer VDD VSS Q IFB X PARK steer
 xswap VDD VSS TEST PD IREP X PARK VCL inswap
 xhys VDD VSS NH VCM HYS1 HYS0 IH hysdac
-xq VDD VSS VINT VCM IH Q schmitt
+xq VDD VSS VINT VCM IH NB Q schmitt
 xout VDD VSS Q OUT outbuf
 .ends

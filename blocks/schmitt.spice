@@ -1,27 +1,63 @@
-.subckt schmitt VDD VSS INP INN IH Q
+.subckt schmitt VDD VSS INP INN IH NB Q
 
 * INPUT INVERTERS
-XM1 B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.65 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short L for about 10 uA a branch at tt, since the delay scales with it
-XM2 B INP VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.65 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ ratio to XM1 sets VCM low enough for the PMOS at ss
-XM3 TG INN VN VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.65 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM4 TG INN VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.65 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM1 B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.65 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ about 12 uA a branch at tt, since the delay scales with it
+XM2 B INP VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ratio to XM1 sets VCM low enough for the PMOS at ss
+XM3 TG INN VN VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.65 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XM4 TG INN VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * SELF-BIASED TAILS
-* Both tails sit at the shortest L that gives their W/L, so the gate load on TG
-* stays small.
-XM7 VP TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ wide so it stays in triode
-XM8 VN TG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XM7 VP TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 $ wide so it stays in triode
+XM8 VN TG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HYSTERESIS PAIR
-XM5 B TG IH VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ narrower loses hysteresis at ff, wider loads B
-XM6 TG B IH VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* Wells on VDD, so the off device's body effect keeps it off at ff.
+XM5 B TG IH VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide for a low overdrive, so 0.4 V of B - TG steers IH fully
+XM6 TG B IH VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* LOCAL PMOS REFERENCE
+XN10 PR NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA from the bias block's NB
+XP10 PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LIMITER LADDER
+* 1.5 uA flows from SH through both strings into SL, so the ladder floats on TG
+* at TG +/- 0.26 V and puts no net current into it. The replica diodes carry
+* 0.5 uA each and set the limiters' gates a gate-source drop from the ladder.
+XP11 SH PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+XRH1 SH RH1 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRH3 RH2 RH3 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRH4 RH3 TG VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRL1 TG RL1 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRL4 RL3 SL VSS sky130_fd_pr__res_high_po_0p35 l=40
+XN11 SL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+XMRH SH GH GH VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN12 GH NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP12 GL PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRL GL GL SL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LIMITERS ON B
+XMCH VSS GH B VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ replica of XMRH: takes IH once B is above SH
+XMCL VDD GL B VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ replica of XMRL: feeds B once B is below SL
+
+* RESTORING STAGE
+* A PMOS pair on B and TG, so DO's high level stays a gate-source drop below
+* VDD and the plain-threshold inverter after it is off there at ff.
+XP13 ST PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 uA tail
+XD1 DA B ST VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, it loads B
+XD2 DO TG ST VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD4 DO DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT
-XM9 Q B VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, it loads B
-XM10 Q B VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM9 Q DO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM10 Q DO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * WIRE LOAD
 CW1 B VSS 2f $ estimated, removed once drawn
 CW2 TG VSS 2f $ estimated, removed once drawn
 CW3 Q VSS 3f $ estimated, removed once drawn
+CW4 DO VSS 1f $ estimated, removed once drawn
 .ends

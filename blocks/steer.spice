@@ -38,9 +38,4 @@ XN12 GP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * LVT, because IFB sits near VCM (0.83 V at ss) and a pfet_01v8 would barely turn on.
 XM1 X GX IFB VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, so little channel charge reaches X
 XM2 PARK GP IFB VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal to XM1, so IFB sees one load in both states
-
-* WIRE LOAD
-CW1 IFB VSS 5f $ estimated, removed once drawn
-CW2 X VSS 5f
-CW3 PARK VSS 5f
 .ends
