@@ -18,7 +18,7 @@ load steer -silent
 # FLOORPLAN
 set pitch 1.1
 set ntop -2.6                          ;# nfet gate top; pfet gate bottom is y = 0
-set track {QB 0 PH2 0 QD 1 P1M 1 P2M 1 GX 1 P2D 2 GP 2 PH1 3 P1D 4}
+set track {QB 0 PH2 0 GX 0 QD 1 P1M 1 PH1 2 P2M 2 GP 2 P2D 3 P1D 4}
 proc tracky {net} {expr {-0.6 - 0.4 * [dict get $::track $net]}}
 set rail(VDD) 2.7
 set rail(VSS) -3.8
@@ -35,8 +35,8 @@ set columns {
     {pw1 P1M P1D P1D VDD}
     {pw1 PH2 P2M P2M VDD}
     {pw1 P2M P2D P2D VDD}
-    {pw1 PH1 GX  GX  VDD}
-    {pw1 PH2 GP  GP  VDD}
+    {pw1 P2M GX  GX  VDD}
+    {pw1 P1M GP  GP  VDD}
 }
 
 # INVERTER AND NOR COLUMNS
