@@ -46,6 +46,4 @@ XM29 G1 HYS1B BR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XM30 G1 HYS1 BR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM31 G1 HYS1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOAD
-CW1 IH VSS 3f $ estimated, removed once drawn
 .ends

@@ -54,10 +54,4 @@ XD4 DO DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 
 * OUTPUT
 XM9 Q DO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM10 Q DO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* WIRE LOAD
-CW1 B VSS 2f $ estimated, removed once drawn
-CW2 TG VSS 2f $ estimated, removed once drawn
-CW3 Q VSS 3f $ estimated, removed once drawn
-CW4 DO VSS 1f $ estimated, removed once drawn
 .ends

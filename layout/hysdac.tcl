@@ -1,0 +1,338 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# DEVICE SIZES
+set size {
+    string_n   {w 1    l 2}
+    string_p   {w 4    l 4}
+    replica_n  {w 0.42 l 1.3}
+    replica_p  {w 0.6  l 1.3}
+    tail_n     {w 0.8  l 0.5}
+    tail_p     {w 1.7  l 0.35}
+    switch_n   {w 0.42 l 0.15}
+    switch_p   {w 0.42 l 0.15}
+    inverter_p {w 0.84 l 0.15}
+    unit       {w 2.5  l 2}
+}
+set resistor_l 30
+
+# DEVICES
+# Nfet keys begin with n, which place uses to align them by their gate's upper edge.
+set pside {guard 0 topc 0 botc 1}
+set nside {guard 0 topc 1 botc 0}
+set devices {
+    nstring   nfet_01v8     nfet    string_n   nside
+    pstring   pfet_01v8_lvt pfetlvt string_p   pside
+    nreplica  nfet_01v8_lvt nfetlvt replica_n  nside
+    preplica  pfet_01v8_lvt pfetlvt replica_p  pside
+    ntail     nfet_01v8_lvt nfetlvt tail_n     nside
+    ptail     pfet_01v8_lvt pfetlvt tail_p     pside
+    nswitch   nfet_01v8     nfet    switch_n   nside
+    pswitch   pfet_01v8     pfet    switch_p   pside
+    pinverter pfet_01v8     pfet    inverter_p pside
+    punit     pfet_01v8     pfet    unit       pside
+}
+foreach {key kind gatetype part side} $devices {
+    set cellname($key) hysdac_$key
+    set params [dict merge [set $side] [dict get $size $part]]
+    set dev($key) [device $cellname($key) sky130_fd_pr__$kind $gatetype $params]
+    lassign [dict get $dev($key) gate] gx0 gy0 gx1 gy1
+    lassign [extent * -20 -20 20 20] bx0 by0 bx1 by1
+    lassign [dict get $dev($key) contact] cx0 cy0 cx1 cy1
+    set xc [expr {($gx0 + $gx1) / 2.0}]
+    set half($key) [expr {max($xc - $bx0, $bx1 - $xc, $xc - $cx0 + 0.4, $cx1 - $xc + 0.4)}]
+}
+
+# Four bars side by side, joined in series at their heads
+load hysdac_string -silent
+sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    [list l $resistor_l guard 0 nx 4]]
+set stringbox [extent * -5 -40 5 40]
+
+set barx {}
+foreach probe {-1.245 -0.415 0.415 1.245} {
+    lassign [extent m1 [expr {$probe - 0.05}] 0 [expr {$probe + 0.05}] 40] x0 headin x1 headout
+    lappend barx [expr {($x0 + $x1) / 2.0}]
+}
+
+load hysdac -silent
+
+# FLOORPLAN
+# Pfets hang from y = 0 with their gate contacts below; nfets stand on ntop with
+# theirs above. Every net of the channel between them has one m2 row.
+set ntop -3.7
+set row {
+    PS 0 VPR 0 HYS0B 0 HYS1B 0 IH 0
+    GHI 1
+    BR 2
+    TGR 3 G0 3
+    G1 4
+    NH 5 VNR 5 HYS0 5 HYS1 5
+    GLO 6
+}
+proc rowy {net} {expr {-0.6 - 0.4 * [dict get $::row $net]}}
+
+set ptop 0
+foreach key [array names dev p*] {
+    lassign [dict get $dev($key) gate] gx0 gy0 gx1 gy1
+    lassign [dict get $dev($key) source] sx0 sy0 sx1 sy1
+    set ptop [expr {max($ptop, $sy1 - $gy0)}]
+}
+set nbottom 0
+foreach key [array names dev n*] {
+    lassign [dict get $dev($key) gate] gx0 gy0 gx1 gy1
+    lassign [dict get $dev($key) source] sx0 sy0 sx1 sy1
+    set nbottom [expr {min($nbottom, $sy0 - $gy1)}]
+}
+set rail(VDD) [expr {$ptop + 0.6}]
+set rail(VSS) [expr {$ntop + $nbottom - 0.6}]
+
+# ROUTING HELPERS
+set vias {}
+
+proc line {x0 y0 x1 y1} {
+    rect m1 [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+}
+
+proc tap {net x} {
+    global vias
+    via1 $x [rowy $net]
+    dict lappend vias $net $x
+}
+
+# Pad joined to a vertical line whose x range is given
+proc stub {pad lx0 lx1} {
+    lassign $pad x0 y0 x1 y1
+    rect m1 [expr {min($x0, $lx0)}] $y0 [expr {max($x1, $lx1)}] $y1
+}
+
+# Column of a pfet over an optional nfet, both flipped or not
+# Terminal nets are given as {drain gate source}. A drain or source line runs
+# beside the gate contacts at minimum spacing and down (pfet) or up (nfet) to its
+# row; a pfet and an nfet on the same net share one line.
+proc column {x pkey pnets nkey nnets {flip ""}} {
+    global ntop rail
+    set parts {}
+    if {$pkey ne ""} {lappend parts p [place $pkey $x 0 $flip] $pnets}
+    if {$nkey ne ""} {lappend parts n [place $nkey $x $ntop $flip] $nnets}
+
+    set cx0 $x
+    set cx1 $x
+    foreach {type pads nets} $parts {
+        lassign [dict get $pads contact] x0 y0 x1 y1
+        set cx0 [expr {min($cx0, $x0)}]
+        set cx1 [expr {max($cx1, $x1)}]
+    }
+    set side(left) [list [expr {$cx0 - 0.4}] [expr {$cx0 - 0.14}]]
+    set side(right) [list [expr {$cx1 + 0.14}] [expr {$cx1 + 0.4}]]
+
+    # drains and sources
+    set ends {left {} right {}}
+    foreach {type pads nets} $parts {
+        foreach terminal {drain source} net [list [lindex $nets 0] [lindex $nets 2]] {
+            set pad [dict get $pads $terminal]
+            lassign $pad x0 y0 x1 y1
+            if {$net eq "VDD"} {
+                rect m1 $x0 $y0 $x1 $rail(VDD)
+                continue
+            }
+            if {$net eq "VSS"} {
+                rect m1 $x0 $rail(VSS) $x1 $y1
+                continue
+            }
+            set where [expr {($x0 + $x1) / 2.0 < $x ? "left" : "right"}]
+            dict lappend ends $where $type $net $pad
+        }
+    }
+    foreach where {left right} {
+        lassign $side($where) lx0 lx1
+        set lx [expr {($lx0 + $lx1) / 2.0}]
+        set found [dict get $ends $where]
+        if {[llength $found] == 6 && [lindex $found 1] eq [lindex $found 4]} {
+            lassign $found - net ppad - - npad
+            stub $ppad $lx0 $lx1
+            stub $npad $lx0 $lx1
+            line $lx0 [lindex $npad 1] $lx1 [lindex $ppad 3]
+            tap $net $lx
+            continue
+        }
+        foreach {type net pad} $found {
+            stub $pad $lx0 $lx1
+            if {$type eq "p"} {
+                line $lx0 [lindex $pad 3] $lx1 [expr {[rowy $net] - 0.18}]
+            } else {
+                line $lx0 [lindex $pad 1] $lx1 [expr {[rowy $net] + 0.18}]
+            }
+            tap $net $lx
+        }
+    }
+
+    # gates
+    set gates {}
+    foreach {type pads nets} $parts {
+        lappend gates $type [lindex $nets 1] [dict get $pads contact]
+    }
+    if {[llength $gates] == 6 && [lindex $gates 1] eq [lindex $gates 4]} {
+        lassign $gates - net pcontact - - ncontact
+        line [expr {$x - 0.13}] [lindex $ncontact 1] [expr {$x + 0.13}] [lindex $pcontact 3]
+        tap $net $x
+        return
+    }
+    foreach {type net contact} $gates {
+        lassign $contact x0 y0 x1 y1
+        if {$type eq "p"} {
+            line [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {[rowy $net] - 0.18}]
+        } else {
+            line [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {[rowy $net] + 0.18}]
+        }
+        tap $net $x
+    }
+}
+
+# Pfet tied to VDD on all three terminals
+proc dummy {x key {flip ""}} {
+    global rail
+    set pads [place $key $x 0 $flip]
+    lassign [dict get $pads contact] cx0 cy0 cx1 cy1
+    lassign [dict get $pads drain] dx0 dy0 dx1 dy1
+    lassign [dict get $pads source] sx0 sy0 sx1 sy1
+    rect m1 [expr {min($dx0, $sx0)}] $cy0 [expr {max($dx1, $sx1)}] $rail(VDD)
+}
+
+proc pin {net x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $net c m1
+}
+
+# COLUMNS
+# Each entry: pfet, its {drain gate source}, nfet, its nets, flip.
+# The unit row is in a common-centroid order, D 19 20 18 21 17 21 18 20 19 D,
+# mirrored about XM17.
+set sections {
+    string {
+        {pstring {PS PS VDD}     nstring {PS NH VSS}   ""}
+        {pstring {GHI PS VDD}    nstring {GLO NH VSS}  ""}
+    }
+    replica {
+        {preplica {BR GHI VPR}   nreplica {BR GHI VNR}  ""}
+        {preplica {TGR GLO VPR}  nreplica {TGR GLO VNR} h}
+        {ptail {VPR TGR VDD}     ntail {VNR TGR VSS}    ""}
+    }
+    switches {
+        {pinverter {HYS0B HYS0 VDD} nswitch {HYS0B HYS0 VSS} ""}
+        {pswitch {G0 HYS0B BR}      nswitch {G0 HYS0 BR}     ""}
+        {pswitch {G0 HYS0 VDD}      "" {}                    ""}
+        {pinverter {HYS1B HYS1 VDD} nswitch {HYS1B HYS1 VSS} ""}
+        {pswitch {G1 HYS1B BR}      nswitch {G1 HYS1 BR}     ""}
+        {pswitch {G1 HYS1 VDD}      "" {}                    ""}
+    }
+    units {
+        {punit DUMMY "" {} ""}
+        {punit {IH G0 VDD} "" {} ""}
+        {punit {IH G1 VDD} "" {} ""}
+        {punit {IH BR VDD} "" {} ""}
+        {punit {IH G1 VDD} "" {} ""}
+        {punit {BR BR VDD} "" {} ""}
+        {punit {IH G1 VDD} "" {} h}
+        {punit {IH BR VDD} "" {} h}
+        {punit {IH G1 VDD} "" {} h}
+        {punit {IH G0 VDD} "" {} h}
+        {punit DUMMY "" {} h}
+    }
+}
+
+# The resistor's GHI and GLO lines rise in m2 at the left edge of the channel.
+set xghi 0.0
+set xglo 0.7
+set gap 0.3
+set sectiongap 1.0
+set xright [expr {$xglo + 0.5}]
+set xcolumn {}
+foreach {section entries} $sections {
+    foreach entry $entries {
+        lassign $entry pkey pnets nkey nnets flip
+        set width $half($pkey)
+        if {$nkey ne ""} {set width [expr {max($width, $half($nkey))}]}
+        set x [expr {$xright + $gap + $width}]
+        if {$pnets eq "DUMMY"} {
+            dummy $x $pkey $flip
+        } else {
+            column $x $pkey $pnets $nkey $nnets $flip
+        }
+        dict lappend xcolumn $section $x
+        set xright [expr {$x + $width}]
+    }
+    set xright [expr {$xright + $sectiongap - $gap}]
+}
+puts "DEBUG [array get half]"
+puts "DEBUG xcolumn $xcolumn rail [array get rail]"
+set xend [expr {$xright - $sectiongap + $gap}]
+
+# TRACKS
+dict for {net places} $vias {
+    set places [lsort -real $places]
+    set y [rowy $net]
+    rect m2 [expr {[lindex $places 0] - 0.18}] [expr {$y - 0.13}] [expr {[lindex $places end] + 0.18}] [expr {$y + 0.13}]
+}
+
+# RAILS AND TAPS
+set xfirst [expr {[lindex [dict get $xcolumn string] 0] - $half(pstring)}]
+set xlastn [expr {[lindex [dict get $xcolumn switches] end-1] + $half(nswitch)}]
+foreach {net diff contact x0 x1} [list VDD nsd nsc $xfirst $xend VSS psd psc $xfirst $xlastn] {
+    set y $rail($net)
+    rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+    rect li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
+    rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    rect mcon [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    rect m1 [expr {$x0 - 0.18}] [expr {$y - 0.24}] [expr {$x1 + 0.18}] [expr {$y + 0.24}]
+    pin $net [expr {$x0 - 0.18}] [expr {$y - 0.24}] [expr {$x0 + 0.1}] [expr {$y + 0.24}]
+}
+rect nwell [expr {$xfirst - 0.2}] -0.6 [expr {$xend + 0.2}] [expr {$rail(VDD) + 0.4}]
+
+# RESISTOR STRING
+# A quarter turn takes a point (x, y) of the string's cell to (X - y, Y + x), so the
+# bars lie along x under the nfet row, the top bar first, with their upper heads on
+# the left. GHI and GLO leave from the left heads, where the bars' x range begins.
+set xstring [expr {$xghi - 0.35 + $headout}]
+set ystring [expr {$rail(VSS) - 0.205 - 1.5 - [lindex $stringbox 2]}]
+getcell hysdac_string 90 child 0 0 parent [um $xstring] [um $ystring]
+lassign [lmap bx [lsort -real -decreasing $barx] {expr {$ystring + $bx}}] ya yb yc yd
+set left [list [expr {$xstring - $headout}] [expr {$xstring - $headin}]]
+set right [list [expr {$xstring + $headin}] [expr {$xstring + $headout}]]
+
+# joins: RA at the right of the top pair, VCM at the left of the middle pair, RB at the right of the bottom pair
+lassign $right hx0 hx1
+rect m1 [expr {$hx1 - 0.6}] [expr {$yb - 0.125}] [expr {$hx1 - 0.2}] [expr {$ya + 0.125}]
+rect m1 [expr {$hx1 - 0.6}] [expr {$yd - 0.125}] [expr {$hx1 - 0.2}] [expr {$yc + 0.125}]
+lassign $left hx0 hx1
+rect m1 [expr {$hx1 - 0.6}] [expr {$yc - 0.125}] [expr {$hx1 - 0.2}] [expr {$yb + 0.125}]
+pin VCM [expr {$hx1 - 0.6}] [expr {$yc + 0.125}] [expr {$hx1 - 0.2}] [expr {$yb - 0.125}]
+
+# GHI and GLO rise in m2 from their heads to their rows
+foreach {net xl yh} [list GHI $xghi $ya GLO $xglo $yd] {
+    rect m1 [expr {$xl - 0.18}] [expr {$yh - 0.16}] [expr {$xl + 0.18}] [expr {$yh + 0.16}]
+    via1 $xl $yh
+    via1 $xl [rowy $net]
+    rect m2 [expr {$xl - 0.13}] [expr {$yh - 0.18}] [expr {$xl + 0.13}] [expr {[rowy $net] + 0.18}]
+    set places [lsort -real [dict get $vias $net]]
+    set y [rowy $net]
+    rect m2 [expr {$xl - 0.18}] [expr {$y - 0.13}] [lindex $places 0] [expr {$y + 0.13}]
+    rect m1 [expr {$xl - 0.13}] [expr {$y - 0.18}] [expr {$xl + 0.13}] [expr {$y + 0.18}]
+}
+
+# PORT LABELS
+# Each on the m1 line of a gate or drain of its net, beside the line's via
+proc linepin {net x above} {
+    set y [expr {[rowy $net] + ($above ? 0.25 : -0.4)}]
+    pin $net [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+lassign [dict get $xcolumn string] xs1
+lassign [dict get $xcolumn switches] xw1 - - xw4
+linepin NH $xs1 0
+linepin HYS0 $xw1 0
+linepin HYS1 $xw4 0
+linepin IH [lindex [lsort -real [dict get $vias IH]] 0] 1
+
+# OUTPUT
+file mkdir build/gds
+gds write build/gds/hysdac.gds
+quit -noprompt
