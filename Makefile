@@ -3,7 +3,7 @@ CONFIG := signoff/asdm.toml
 CORNER ?= tt_1v80_27C
 PYTHON ?= python3
 
-.PHONY: all rtl test main signoff logic flow layout clean
+.PHONY: all rtl test main signoff logic flow layout crossings clean
 
 all: rtl
 
@@ -44,3 +44,8 @@ flow:
 
 clean:
 	rm -rf build
+
+# CROSSING CORNERS
+# Outside CI: each block's shortest bench at the crossings of the ranges.
+crossings: rtl layout
+	$(SIGNOFF) sim crossings/crossings.toml main startup ratio hyst qdelay loop -j 4 --out build/signoff/crossings

@@ -35,7 +35,7 @@ foreach code 0 1 2 3
   end
   reset
   save v(inp) v(q) v(ih) v(vdd) v(vcm) v(xq.b) v(xq.tg) i(vddq) i(vddh) @m.xq.xm5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xq.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
-  save @m.xq.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xq.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xq.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xq.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xq.xm2.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xq.xm2.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xq.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xq.xm3.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xq.xm3.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xq.xm4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xq.xm4.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xq.xm4.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xhys.xm18.msky130_fd_pr__pfet_01v8[id] @m.xhys.xm19.msky130_fd_pr__pfet_01v8[id] @m.xhys.xm20.msky130_fd_pr__pfet_01v8[id] @m.xhys.xm21.msky130_fd_pr__pfet_01v8[id]
+  save @m.xq.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xq.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xq.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xq.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xq.xm2.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xq.xm2.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xq.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xq.xm3.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xq.xm3.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xq.xm4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xq.xm4.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xq.xm4.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xhys.xm18a.msky130_fd_pr__pfet_01v8[id] @m.xhys.xm19a.msky130_fd_pr__pfet_01v8[id] @m.xhys.xm20a.msky130_fd_pr__pfet_01v8[id] @m.xhys.xm21a.msky130_fd_pr__pfet_01v8[id]
   tran 5n 9u
 
   * EACH STATE HELD AT VCM
@@ -106,10 +106,10 @@ foreach code 0 1 2 3
       let i19 = 0
       let i20 = 0
       let i21 = 0
-      meas tran i18 avg @m.xhys.xm18.msky130_fd_pr__pfet_01v8[id] from=$from to=$to
-      meas tran i19 avg @m.xhys.xm19.msky130_fd_pr__pfet_01v8[id] from=$from to=$to
-      meas tran i20 avg @m.xhys.xm20.msky130_fd_pr__pfet_01v8[id] from=$from to=$to
-      meas tran i21 avg @m.xhys.xm21.msky130_fd_pr__pfet_01v8[id] from=$from to=$to
+      meas tran i18 avg @m.xhys.xm18a.msky130_fd_pr__pfet_01v8[id] from=$from to=$to
+      meas tran i19 avg @m.xhys.xm19a.msky130_fd_pr__pfet_01v8[id] from=$from to=$to
+      meas tran i20 avg @m.xhys.xm20a.msky130_fd_pr__pfet_01v8[id] from=$from to=$to
+      meas tran i21 avg @m.xhys.xm21a.msky130_fd_pr__pfet_01v8[id] from=$from to=$to
       if i18 ne 0 and i19 ne 0 and i20 ne 0 and i21 ne 0
         let w19 = abs(i19/i18 - 1)*100
         let w20 = abs(i20/i18 - 1)*100

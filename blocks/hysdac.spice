@@ -9,10 +9,10 @@ XM4 GLO NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * STRING ABOUT VCM
 * The same 1 uA enters at GHI and leaves at GLO, so the string sits on VCM at
 * VCM +/- dV/2 and puts no net current into it.
-XR1 GHI RA VSS sky130_fd_pr__res_high_po_0p35 l=30
-XR2 RA VCM VSS sky130_fd_pr__res_high_po_0p35 l=30
-XR3 VCM RB VSS sky130_fd_pr__res_high_po_0p35 l=30
-XR4 RB GLO VSS sky130_fd_pr__res_high_po_0p35 l=30
+XR1 GHI RA VSS sky130_fd_pr__res_high_po_0p35 l=27
+XR2 RA VCM VSS sky130_fd_pr__res_high_po_0p35 l=27
+XR3 VCM RB VSS sky130_fd_pr__res_high_po_0p35 l=27
+XR4 RB GLO VSS sky130_fd_pr__res_high_po_0p35 l=27
 
 * REPLICA PAIR
 * The Schmitt trigger's inverter pair at L = 1.3 um and a third of its widths,
@@ -25,11 +25,17 @@ XM15 VPR TGR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 
 XM16 VNR TGR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * UNIT MIRROR
+* Each unit is two fingers of XM17's width, as drawn: the model's width bins give
+* one w=5 device about 12% less current than two of w=2.5.
 XM17 BR BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half a unit, so the replica's imbalance is doubled in every unit
-XM18 IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide, so a unit keeps saturation with IH at its highest
-XM19 IH G0 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM20 IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM21 IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM18A IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ long, so a unit keeps saturation with IH at its highest
+XM18B IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM19A IH G0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM19B IH G0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM20A IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM20B IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM21A IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM21B IH G1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * CODE SWITCHES
 * Transmission gates pass BR at every corner: at ss BR sits near 0.36 V, where a

@@ -13,7 +13,7 @@ set size {
     inverter_p {w 0.84 l 0.15}
     unit       {w 2.5  l 2}
 }
-set resistor_l 30
+set resistor_l 27
 
 # DEVICES
 # Nfet keys begin with n, which place uses to align them by their gate's upper edge.
@@ -42,12 +42,13 @@ foreach {key kind gatetype part side} $devices {
     set half($key) [expr {max($xc - $bx0, $bx1 - $xc, $xc - $cx0 + 0.4, $cx1 - $xc + 0.4)}]
 }
 
-# Four bars side by side, joined in series at their heads
+# RESISTOR CELL
+# Four parallel bars, joined in series at their heads in the top cell. The probes
+# find each bar's centre and the y range of its upper head.
 load hysdac_string -silent
 sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
     [list l $resistor_l guard 0 nx 4]]
-set stringbox [extent * -5 -40 5 40]
-
+set stringhalf [lindex [extent * -5 -40 5 40] 2]
 set barx {}
 foreach probe {-1.245 -0.415 0.415 1.245} {
     lassign [extent m1 [expr {$probe - 0.05}] 0 [expr {$probe + 0.05}] 40] x0 headin x1 headout
@@ -204,7 +205,7 @@ proc pin {net x0 y0 x1 y1} {
 }
 
 # COLUMNS
-# Each entry: pfet, its {drain gate source}, nfet, its nets, flip.
+# Each entry: pfet, its {drain gate source} or DUMMY for one tied to VDD, nfet, its nets, flip.
 # The unit row is in a common-centroid order, D 19 20 18 21 17 21 18 20 19 D,
 # mirrored about XM17.
 set sections {
@@ -240,12 +241,9 @@ set sections {
     }
 }
 
-# The resistor's GHI and GLO lines rise in m2 at the left edge of the channel.
-set xghi 0.0
-set xglo 0.7
 set gap 0.3
 set sectiongap 1.0
-set xright [expr {$xglo + 0.5}]
+set xright 0.0
 set xcolumn {}
 foreach {section entries} $sections {
     foreach entry $entries {
@@ -263,8 +261,6 @@ foreach {section entries} $sections {
     }
     set xright [expr {$xright + $sectiongap - $gap}]
 }
-puts "DEBUG [array get half]"
-puts "DEBUG xcolumn $xcolumn rail [array get rail]"
 set xend [expr {$xright - $sectiongap + $gap}]
 
 # TRACKS
@@ -290,10 +286,14 @@ rect nwell [expr {$xfirst - 0.2}] -0.6 [expr {$xend + 0.2}] [expr {$rail(VDD) + 
 
 # RESISTOR STRING
 # A quarter turn takes a point (x, y) of the string's cell to (X - y, Y + x), so the
-# bars lie along x under the nfet row, the top bar first, with their upper heads on
-# the left. GHI and GLO leave from the left heads, where the bars' x range begins.
-set xstring [expr {$xghi - 0.35 + $headout}]
-set ystring [expr {$rail(VSS) - 0.205 - 1.5 - [lindex $stringbox 2]}]
+# bars lie along x, the top bar first, with their upper heads on the left. The
+# string fills the space under the unit row, where the channel holds rows 0 to 4
+# only, and its left heads reach into the gap before the units.
+set xunits [expr {[lindex [dict get $xcolumn units] 0] - $half(punit)}]
+set xghi [expr {$xunits - $sectiongap / 2.0}]
+set xglo [expr {$xghi + 0.6}]
+set xstring [expr {$xghi - 0.3 + $headout}]
+set ystring [expr {[rowy G1] - 0.6 - $stringhalf - 0.46}]   ;# the implant reaches 0.46 um past the poly
 getcell hysdac_string 90 child 0 0 parent [um $xstring] [um $ystring]
 lassign [lmap bx [lsort -real -decreasing $barx] {expr {$ystring + $bx}}] ya yb yc yd
 set left [list [expr {$xstring - $headout}] [expr {$xstring - $headin}]]
@@ -307,17 +307,18 @@ lassign $left hx0 hx1
 rect m1 [expr {$hx1 - 0.6}] [expr {$yc - 0.125}] [expr {$hx1 - 0.2}] [expr {$yb + 0.125}]
 pin VCM [expr {$hx1 - 0.6}] [expr {$yc + 0.125}] [expr {$hx1 - 0.2}] [expr {$yb - 0.125}]
 
-# GHI and GLO rise in m2 from their heads to their rows
-foreach {net xl yh} [list GHI $xghi $ya GLO $xglo $yd] {
-    rect m1 [expr {$xl - 0.18}] [expr {$yh - 0.16}] [expr {$xl + 0.18}] [expr {$yh + 0.16}]
-    via1 $xl $yh
-    via1 $xl [rowy $net]
-    rect m2 [expr {$xl - 0.13}] [expr {$yh - 0.18}] [expr {$xl + 0.13}] [expr {[rowy $net] + 0.18}]
-    set places [lsort -real [dict get $vias $net]]
+# GHI and GLO rows run on to the gap. GHI drops in m1 across rows 2 to 4 onto the
+# top head; GLO drops in m2 over the other heads onto the bottom one.
+foreach net {GHI GLO} xl [list $xghi $xglo] {
     set y [rowy $net]
-    rect m2 [expr {$xl - 0.18}] [expr {$y - 0.13}] [lindex $places 0] [expr {$y + 0.13}]
-    rect m1 [expr {$xl - 0.13}] [expr {$y - 0.18}] [expr {$xl + 0.13}] [expr {$y + 0.18}]
+    set first [lindex [lsort -real [dict get $vias $net]] 0]
+    rect m2 [expr {$first - 0.18}] [expr {$y - 0.13}] [expr {$xl + 0.18}] [expr {$y + 0.13}]
 }
+via1 $xghi [rowy GHI]
+rect m1 [expr {$xghi - 0.13}] [expr {$ya - 0.125}] [expr {$xghi + 0.13}] [expr {[rowy GHI] + 0.18}]
+rect m2 [expr {$xglo - 0.13}] [expr {$yd - 0.18}] [expr {$xglo + 0.13}] [expr {[rowy GLO] + 0.13}]
+rect m1 [expr {$xglo - 0.18}] [expr {$yd - 0.16}] [expr {$xglo + 0.18}] [expr {$yd + 0.16}]
+via1 $xglo $yd
 
 # PORT LABELS
 # Each on the m1 line of a gate or drain of its net, beside the line's via
