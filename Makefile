@@ -27,7 +27,7 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
 # DRAWN BLOCKS
-LAYOUTS := build/gds/steer.gds build/gds/hysdac.gds
+LAYOUTS := build/gds/steer.gds build/gds/hysdac.gds build/gds/schmitt.gds
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS)

@@ -1,19 +1,19 @@
 .subckt schmitt VDD VSS INP INN IH NB Q
 
 * INPUT INVERTERS
-XM1 B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.65 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ about 12 uA a branch at tt, since the delay scales with it
-XM2 B INP VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ratio to XM1 sets VCM low enough for the PMOS at ss
-XM3 TG INN VN VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.65 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-XM4 TG INN VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM1 B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=1.32 l=0.65 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 $ about 14 uA a branch at tt, since the delay scales with it
+XM2 B INP VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.65 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 $ ratio to XM1 sets VCM low enough for the PMOS at ss
+XM3 TG INN VN VSS sky130_fd_pr__nfet_01v8_lvt w=1.32 l=0.65 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
+XM4 TG INN VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.65 ad=0.5452 as=0.5452 pd=4.34 ps=4.34
 
 * SELF-BIASED TAILS
-XM7 VP TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 $ wide so it stays in triode
-XM8 VN TG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7 VP TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ wide so it stays in triode
+XM8 VN TG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * HYSTERESIS PAIR
 * Wells on VDD, so the off device's body effect keeps it off at ff.
-XM5 B TG IH VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide for a low overdrive, so 0.4 V of B - TG steers IH fully
-XM6 TG B IH VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5 B TG IH VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a low overdrive, so 0.4 V of B - TG steers IH fully
+XM6 TG B IH VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LOCAL PMOS REFERENCE
 XN10 PR NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA from the bias block's NB
@@ -21,17 +21,17 @@ XP10 PR PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 
 * LIMITER LADDER
 * 1.5 uA flows from SH through both strings into SL, so the ladder floats on TG
-* at TG +/- 0.26 V and puts no net current into it. The replica diodes carry
+* at TG +/- 0.22 V and puts no net current into it. The replica diodes carry
 * 0.5 uA each and set the limiters' gates a gate-source drop from the ladder.
 XP11 SH PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
-XRH1 SH RH1 VSS sky130_fd_pr__res_high_po_0p35 l=40
-XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po_0p35 l=40
-XRH3 RH2 RH3 VSS sky130_fd_pr__res_high_po_0p35 l=40
-XRH4 RH3 TG VSS sky130_fd_pr__res_high_po_0p35 l=40
-XRL1 TG RL1 VSS sky130_fd_pr__res_high_po_0p35 l=40
-XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_0p35 l=40
-XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_0p35 l=40
-XRL4 RL3 SL VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRH1 SH RH1 VSS sky130_fd_pr__res_high_po_0p35 l=34
+XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po_0p35 l=34
+XRH3 RH2 RH3 VSS sky130_fd_pr__res_high_po_0p35 l=34
+XRH4 RH3 TG VSS sky130_fd_pr__res_high_po_0p35 l=34
+XRL1 TG RL1 VSS sky130_fd_pr__res_high_po_0p35 l=34
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_0p35 l=34
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_0p35 l=34
+XRL4 RL3 SL VSS sky130_fd_pr__res_high_po_0p35 l=34
 XN11 SL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
 XMRH SH GH GH VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN12 GH NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while the first transistor-level cut was built, with
+Each note is a failure met while the transistor-level design was built, with
 its cause and the fix taken. Figures name the bench and corner that made them.
 Unless a note says otherwise, they come from ``signoff sim signoff/asdm.toml
 BENCH --corner CORNER --samples 0`` on the schematic of the time.
@@ -176,3 +176,135 @@ the hysteresis then collapsed to 45 to 60 mV. Both rows stay open.
 
 hysdac's half-size replica draws about one branch current, so hysdac takes
 21.8 uA at tt against the plan's 8 uA.
+
+Hysteresis pair running as a switch
+-----------------------------------
+
+Read at code 01 with both inputs at VCM, where both states of the first cut
+exist, the cross-coupled pair carried IH = 6.22 uA with Q low and 9.61 uA with
+Q high at tt. With Q low, B rested at 1.59 V, XM5 was in triode, IH followed B
+up to 1.67 V and the hysdac units were left 0.13 V of Vds, so the two thresholds
+moved by currents that the triode headroom set. The same swing set the delay:
+before a transition B rested within 0.1 V of a rail, and at 10 mV of overdrive it
+slewed about 0.75 V at 0.12 V/ns before XM6 began to turn off.
+
+We rebuilt the quantizer around a bounded B:
+
+- A limiter ladder floats on TG. 1.5 uA runs from SH through four poly bars to
+  TG and on through four more to SL, so SH and SL sit 0.22 V above and below TG
+  and no net current enters TG. Replica diodes at SH and SL set the gates of two
+  limiters on B (XMCH, XMCL), which take IH once B passes SH or SL. The level is a
+  current through a kit resistor, not a device threshold.
+- Q comes from a PMOS pair on B and TG with a 6 uA tail and a mirror load,
+  followed by one inverter, so its trip sits at B = TG at every corner.
+- The pair (XM5, XM6) is 6 um wide at L = 0.35 um, so 0.4 V of B - TG steers IH
+  fully and the off device stays under 5% of IH at ff.
+- In hysdac a string of four poly bars carries 1 uA in at GHI and out at GLO, so
+  it sits on VCM without loading it and replaces the three 2 uA followers. The
+  replica pair runs at L = 1.3 um, the diode at half a unit, and transmission
+  gates pass BR to the switched units at every corner.
+
+Every attempt below is a scratch deck with the bias, steer and outbuf of the
+time (hysteresis at code 01 in mV, and the worse edge's delay at 10 mV overdrive
+in ns, both on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Hysteresis tt, ss, ff
+     - Delay tt, ss, ff
+   * - 15
+     - ladder at 33 mV, pair 1.6 um
+     - no hysteresis: both states at B = TG
+     - not measured
+   * - 16
+     - ladder at 0.12 V
+     - latches, but the off device carries 15% of IH at tt and 28 to 36% at ff
+     - not measured
+   * - 17
+     - pair 4 um, ladder 0.16 V
+     - 88, not run, not run
+     - 3.2, not run, not run
+   * - 18
+     - ladder 0.26 V, limiters at the replica's size, restoring tail 6 uA
+     - 112, 81, 77
+     - 3.7, 4.9, 4.3
+   * - 19
+     - inverters and tails 1.5 times wider, pair 6 um, hysdac string and
+       transmission gates
+     - 66, 69, 52
+     - 2.9, 3.9, 3.2
+   * - 20
+     - inverters and tails 1.25 times wider, pair 5 um, hysdac replica at
+       L = 1.3 um
+     - 123, 126, 98
+     - 3.1, 4.0, 3.8
+   * - 21
+     - attempt 20 with the hysdac units written as the drawn fingers and the
+       string at 27 um
+     - 128, 135, 100
+     - 2.7, 3.4, 3.5
+
+The hysteresis follows IH/ID only once B's rest lies beyond both the limiter's
+release and the pair's steering window. A limiter in weak inversion releases IH
+over about 0.1 V, and the pair at 10 to 16 uA steers over about 0.3 V, so a
+ladder below about 0.2 V lets the trip start while the limiter still holds part
+of IH (attempts 15 to 17). The bound is therefore 0.4 V of B - TG, twice the
+0.2 V that was aimed at.
+
+Drawn, attempt 21's quantizer missed the delay row at every corner: its
+extraction put 15 fF of wiring on B and 17 fF on TG against the 2 fF estimated,
+and qdelay read 5.1 to 7.0 ns. A schematic with those wire loads reproduced the
+extracted figures within 0.3 ns, and showed that halving the wiring alone left
+5.1 ns at ss. Attempt 22 widens the inverters and tails to 1.32/1.88 um and
+5.3/2.5 um and the pair to 6 um, shortens the ladder to 0.22 V, and lengthens
+hysdac's string to 35 um to hold the hysteresis, at the cost of about 10 uA at
+tt. The block was then drawn again around short B and TG wires.
+
+Steer switches opened together
+------------------------------
+
+The steer bench on the drawn block showed IFB jumping to 1.68 V at every edge of
+Q with an ideal 2 uA source. The switch gates GX and GP were the complements of
+the NOR phases, which never overlap high, so the PMOS switches never overlapped
+on: both were open for 0.12 ns (schematic) to 0.27 ns (extracted) at each edge,
+and the estimated 5 fF on IFB had hidden the gap. The block's comment claimed
+the opposite.
+
+GX is now driven from P2M and GP from P1M, so each switch gate is the delayed
+phase of the other side. These never overlap high, the switches always overlap
+on, and IFB is never interrupted. With the ideal source the swing of IFB over a
+cycle fell from 749 mV to 229 mV on the schematic, and the rest is the gates'
+coupling into a node that only the switches load.
+
+Fingers carry more current than one wide device
+-----------------------------------------------
+
+hysdac's units were written as one w = 5 um device each and drawn as two fingers
+of 2.5 um, like the diode XM17. The extracted block gave 14% more IH than its
+schematic at tt, because the kit's model bins by width and gives one 5 um device
+about 12% less current than two of 2.5 um. The schematic now writes each unit
+as its two fingers, so the schematic and the drawn block agree and the units
+run at twice the diode's current, as intended.
+
+IH into TG at ss and the high codes
+-----------------------------------
+
+With Q high, IH enters TG, and the self-biased tails take it. At ss_1v70_m20C
+and codes 10 and 11 this pushes TG to 1.38 and 1.49 V (hyst, run 2 of each
+corner), where the INN inverter's PMOS turns off and the hysdac units are left
+0.15 and 0.10 V of Vds. The hysteresis at those codes is still there, but the
+two states' IH differ by up to 25% and the hand equation has no valid b0 for
+that state, so the hyst bench leaves eq_err_pct out at ss. Code 01, the default,
+keeps 0.30 V of unit Vds and IH within 1.3% between the states.
+
+Limiter current far from the trip point
+---------------------------------------
+
+A limiter holds B while the input inverter pulls against it, so the quantizer's
+current grows with the input's distance from the threshold. With INP 0.3 V from
+VCM the quantizer drew about 60 uA at tt, against 30 uA in the loop, where VINT
+stays within the hysteresis of VCM. This matters only while VINT is railed, at
+start-up and over range.

@@ -11,7 +11,7 @@ import klayout.lay as lay
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH_PIXELS = 900
+LONG_SIDE_PIXELS = 900
 
 
 def render(cell):
@@ -27,9 +27,10 @@ def render(cell):
     view.max_hier()
     box = view.cellview(index).layout().top_cell().dbbox().enlarged(0.5, 0.5)
     view.zoom_box(box)
-    height = int(WIDTH_PIXELS * box.height() / box.width())
+    scale = LONG_SIDE_PIXELS / max(box.width(), box.height())
+    width, height = int(box.width() * scale), int(box.height() * scale)
     out = os.path.normpath(os.path.join(ROOT, "doc", "plots", f"layout_{cell}.png"))
-    view.save_image(out, WIDTH_PIXELS, height)
+    view.save_image(out, width, height)
     return out
 
 
