@@ -19,11 +19,11 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # MAIN BENCH AT ONE CORNER
-main: rtl
+main: rtl layout
 	$(SIGNOFF) sim $(CONFIG) main --corner $(CORNER)
 
 # WHOLE SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # DRAWN BLOCKS
@@ -32,7 +32,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
 

@@ -9,9 +9,10 @@ into the integrator while its output is high. The carrier frequency follows
 Ifb d (1 - d) / (C Vh), so it is highest at mid-scale and falls towards both ends
 of the range.
 
-Every figure on this page is from the schematic in ngspice with the sky130A
-models, estimated wire loads and junction areas. Nothing is drawn or extracted
-yet.
+Figures come from ngspice with the sky130A models. The quantizer (schmitt), its
+hysteresis current (hysdac) and the feedback steering (steer) are drawn, and
+their extracted netlists with wiring capacitance are simulated; the other blocks
+are schematics with junction areas and estimated wire loads.
 
 Pins
 ----
@@ -56,7 +57,7 @@ Pins
 Characteristics
 ---------------
 
-Figures are from run S1 (the whole sign-off run named in the README) unless a
+Figures are from run S2 (the whole sign-off run named in the README) unless a
 row names another run. Conditions: code 01, Cpd = 2 pF, 1 uA in, normal mode.
 
 .. list-table::
@@ -68,69 +69,69 @@ row names another run. Conditions: code 01, Cpd = 2 pF, 1 uA in, normal mode.
      - ff_1v90_85C
      - Limit
    * - Duty cycle at 1 uA
-     - 50.043%
-     - 50.366%
-     - 50.088%
+     - 50.059%
+     - 50.374%
+     - 50.089%
      - 50 +/- 1% at tt, +/- 2%
    * - INL, endpoint fit, 5% to 95%
-     - 0.0075% FS
-     - 0.0015% FS
-     - 0.0076% FS
+     - 0.0074% FS
+     - 0.0056% FS
+     - 0.0084% FS
      - 0.2% FS
    * - Offset, untrimmed
-     - 0.001% FS
-     - -0.002% FS
+     - 0.002% FS
+     - 0.002% FS
      - 0.051% FS
      - reported
    * - Gain error, untrimmed
-     - 0.098%
-     - 0.736%
+     - 0.099%
+     - 0.733%
      - 0.059%
      - reported
    * - Carrier at mid-scale
-     - 0.823 MHz
-     - 1.107 MHz
-     - 1.377 MHz
+     - 0.869 MHz
+     - 0.733 MHz
+     - 1.221 MHz
      - 0.5 to 2 MHz
    * - Carrier at 5% and 95%
-     - 0.149, 0.164 MHz
-     - 0.215, 0.181 MHz
-     - 0.266, 0.259 MHz
+     - 0.166, 0.162 MHz
+     - 0.141, 0.121 MHz
+     - 0.236, 0.228 MHz
      -
    * - Edge skew
-     - -0.058 ns
-     - -0.019 ns
-     - -0.048 ns
+     - -0.070 ns
+     - -0.068 ns
+     - -0.047 ns
      - 1 ns
    * - Supply power (VDD and IREF)
-     - 192.5 uW
-     - 140.7 uW
-     - 262.6 uW
+     - 230.9 uW
+     - 161.3 uW
+     - 313.9 uW
      - 250 uW at tt
    * - Hysteresis, codes 00, 01, 10, 11
-     - 60, 129, 201, 288 mV
-     - 59, 86, 115, 154 mV
-     - 40, 85, 122, 151 mV
+     - 58, 126, 191, 248 mV
+     - 62, 133, 209, 257 mV
+     - 46, 98, 143, 175 mV
      - 80 to 160 mV at 01
    * - Quantizer delay at 10 mV, rise and fall
-     - 5.21, 6.81 ns
-     - 6.44, 5.98 ns
-     - 5.76, 4.90 ns
-     - 5 ns (missed)
-   * - VCM
+     - 3.31, 2.86 ns
+     - 4.25, 3.81 ns
+     - 4.08, 3.37 ns
+     - 5 ns
+   * - VCM (run S1)
      - 0.864 V
      - 0.793 V
      - 0.938 V
      -
-   * - Schmitt trigger and hysdac current
-     - 11.7, 21.8 uA
-     - 5.3, 13.7 uA
-     - 20.1, 31.1 uA
+   * - Quantizer and hysdac current, inputs at VCM
+     - 36.6, 27.3 uA
+     - 19.2, 17.5 uA
+     - 56.2, 36.6 uA
      -
    * - Loop phase margin, Cpd 0.5 pF and 5 pF
-     - 84.1, 79.1 deg
-     - 90.8, 89.5 deg
-     - 77.9, 74.3 deg
+     - 84.2, 79.1 deg
+     - 90.9, 89.5 deg
+     - 78.0, 74.3 deg
      - 45 deg
    * - Input noise, 1 Hz to 10 kHz (.noise estimate)
      - 0.218 nA rms
@@ -139,18 +140,18 @@ row names another run. Conditions: code 01, Cpd = 2 pF, 1 uA in, normal mode.
      - 0.3 nA (stretch)
    * - Start-up, worse of ramp and forced dead state
      - 14.1 us
-     - 14.8 us
+     - 14.5 us
      - 13.5 us
      - 20 us
    * - Test-mode duty, 10 mismatch samples
-     - 49.99 to 50.08%
-     - 49.97 to 50.11%
-     - 49.99 to 50.08%
+     - 49.99 to 50.09%
+     - 49.98 to 50.11%
+     - 50.00 to 50.09%
      - 49 to 51%
    * - Test-mode code, 10 mismatch samples
-     - 10 to 19
-     - 15 to 21
-     - 17 to 31
+     - 13 to 16
+     - 11 to 14
+     - 19 to 22
      - 8 to 32
    * - Replica ratio, 30 samples, mean +/- 3 sigma
      - -0.26 to 0.38%
@@ -169,11 +170,13 @@ row names another run. Conditions: code 01, Cpd = 2 pF, 1 uA in, normal mode.
      -
 
 Run O1 is ``signoff sim signoff/asdm.toml overrange`` at the three corners on the
-same schematic, outside CI, since no row of the specification uses it.
+first cut's schematic, outside CI, since no row of the specification uses it. It
+was not repeated on the drawn quantizer.
 
-The hysteresis ladder expands with the code, because IH lands on the self-bias
-net TG and moves both tails. The hand equation of the paper's square law misses
-it by up to 137% at ff (see the design notes).
+The hysteresis ladder expands with the code, because IH grows with each unit
+while the limiters bound B at the same 0.4 V from TG. The quantizer's current
+grows while its input is far from a threshold, since a limiter then holds B
+against the input inverter (77 uA at tt with INP 0.3 V above VCM, run F1).
 
 Test mode
 ---------
@@ -194,8 +197,51 @@ Plots
 
 .. image:: plots/main_waveform.png
 
-VINT and OUT at mid-scale, tt_1v80_27C, main bench of run S1.
+VINT and OUT at mid-scale, tt_1v80_27C, main bench of run S2.
 
 .. image:: plots/duty_error.png
 
-Duty-cycle error against input level, tt_1v80_27C, inl bench of run S1; the endpoint line takes out the slope, which leaves 0.0075% FS.
+Duty-cycle error against input level, tt_1v80_27C, inl bench of run S2; the endpoint line takes out the slope, which leaves 0.0074% FS.
+
+Layout
+------
+
+Three blocks are drawn in Magic with the kit's device procedures, one Tcl script
+each in layout/, and are clean in Magic's full rules and the kit's KLayout deck
+and match their schematics in netgen (run A2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Wiring capacitance
+     - Own row (run A2)
+   * - schmitt
+     - 16.4 x 38.6 um
+     - 62.7 fF (B 4.1 fF, TG 5.8 fF)
+     - delay at 10 mV, with hysdac as a schematic: 3.30, 4.32, 3.97 ns (tt, ss, ff), at most 5 ns
+   * - hysdac
+     - 66.3 x 11.6 um
+     - 110.3 fF
+     - code-weight error over 30 mismatch samples at each corner: at most 3.49%, at most 5%
+   * - steer
+     - 16.3 x 7.2 um
+     - 34.9 fF
+     - net charge into X per cycle: 0.03 to 0.08 fC, at most 0.8 fC
+
+The quantizer's input inverters are a common-centroid cross-quad with dummies,
+the hysteresis pair is mirrored about its IH node, and the limiter ladder's
+eight poly bars stand beside the core. The hysdac units and their diode are
+interdigitated in a common-centroid row with dummies at both ends. The steer
+switch pair is mirrored about its common node IFB.
+
+.. image:: plots/layout_schmitt.png
+
+.. image:: plots/layout_hysdac.png
+
+.. image:: plots/layout_steer.png
+
+The layout plots are drawn by doc/plots/layout_plots.py from the GDS that
+``make layout`` writes.
+

@@ -261,7 +261,10 @@ extracted figures within 0.3 ns, and showed that halving the wiring alone left
 5.1 ns at ss. Attempt 22 widens the inverters and tails to 1.32/1.88 um and
 5.3/2.5 um and the pair to 6 um, shortens the ladder to 0.22 V, and lengthens
 hysdac's string to 35 um to hold the hysteresis, at the cost of about 10 uA at
-tt. The block was then drawn again around short B and TG wires.
+tt. The block was then drawn again around short B and TG wires, which now carry
+4.1 and 5.8 fF. In run S2 the drawn quantizer gives 3.31, 4.25 and 4.08 ns
+(tt, ss, ff) and 125.6, 132.9 and 98.3 mV at code 01, with the equation still
+31% off at tt and 84% at ff, so that row stays open after these eight attempts.
 
 Steer switches opened together
 ------------------------------
@@ -293,18 +296,104 @@ IH into TG at ss and the high codes
 -----------------------------------
 
 With Q high, IH enters TG, and the self-biased tails take it. At ss_1v70_m20C
-and codes 10 and 11 this pushes TG to 1.38 and 1.49 V (hyst, run 2 of each
-corner), where the INN inverter's PMOS turns off and the hysdac units are left
-0.15 and 0.10 V of Vds. The hysteresis at those codes is still there, but the
-two states' IH differ by up to 25% and the hand equation has no valid b0 for
-that state, so the hyst bench leaves eq_err_pct out at ss. Code 01, the default,
-keeps 0.30 V of unit Vds and IH within 1.3% between the states.
+and codes 10 and 11 this pushes TG to 1.37 and 1.49 V (hyst's operating points
+in run S2), where the INN inverter's PMOS turns off and the hysdac units are
+left 0.15 and 0.11 V of Vds. The hysteresis at those codes is still there (209
+and 257 mV), but the two states' IH differ by 12 and 34%, and the hand equation
+has no valid b0 for that state, so the hyst bench leaves eq_err_pct out at ss.
+Code 01, the default, keeps 0.24 V of unit Vds and its two states' IH within
+1.3%.
 
 Limiter current far from the trip point
 ---------------------------------------
 
 A limiter holds B while the input inverter pulls against it, so the quantizer's
-current grows with the input's distance from the threshold. With INP 0.3 V from
-VCM the quantizer drew about 60 uA at tt, against 30 uA in the loop, where VINT
-stays within the hysteresis of VCM. This matters only while VINT is railed, at
-start-up and over range.
+current grows with the input's distance from the threshold. In run F1 (a scratch
+deck at tt on the schematic blocks, INP held 0.3 V above VCM, at VCM, and 0.3 V
+below) the quantizer drew 77, 36 and 50 uA. In the loop VINT stays within the
+hysteresis of VCM, so this matters only while VINT is railed, at start-up and
+over range.
+
+Crossing corners
+----------------
+
+Run X1 is ``make crossings``: each block's shortest bench (main, startup, ratio,
+hyst, qdelay, loop) once at the four crossings, on the drawn steer, hysdac and
+schmitt, outside CI. Every row holds except the project's own off_device row at
+fast and hot at 1.7 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_1v90_m20C
+     - ff_1v70_85C
+     - ss_1v70_m20C_rclow
+     - ff_1v90_85C_rchigh
+     - Limit
+   * - Duty-cycle error at 1 uA
+     - 0.046%
+     - 0.157%
+     - 0.380%
+     - 0.085%
+     - 2%
+   * - Carrier at mid-scale
+     - 0.732 MHz
+     - 1.293 MHz
+     - 1.336 MHz
+     - 0.717 MHz
+     - 0.5 to 2 MHz
+   * - Edge skew
+     - -0.067 ns
+     - -0.051 ns
+     - -0.044 ns
+     - -0.069 ns
+     - 1 ns
+   * - Start-up
+     - 13.9 us
+     - 14.1 us
+     - 14.0 us
+     - 14.0 us
+     - 20 us
+   * - Replica ratio, no mismatch
+     - 0.001%
+     - 0.001%
+     - -0.002%
+     - 0.002%
+     - +/- 0.5%
+   * - Hysteresis at code 01
+     - 134.1 mV
+     - 91.3 mV
+     - 88.7 mV
+     - 134.7 mV
+     - 80 to 160 mV
+   * - Two states' IH apart
+     - 0.79%
+     - 1.41%
+     - 0.55%
+     - 4.30%
+     - 10%
+   * - Off device against IH
+     - 0.13%
+     - 5.37%
+     - 0.87%
+     - 4.36%
+     - 5%
+   * - Quantizer delay at 10 mV
+     - 3.13 ns
+     - 4.92 ns
+     - 4.09 ns
+     - 4.83 ns
+     - 5 ns
+   * - Phase margin, Cpd 0.5 pF and 5 pF
+     - 91.1, 81.5 deg
+     - 77.8, 77.3 deg
+     - 79.3, 87.1 deg
+     - 89.2, 77.6 deg
+     - 45 deg
+
+The off device at ff_1v70_85C carries 5.37% of IH. At 85 C the pair's
+subthreshold slope is shallowest, so the same 0.4 V of B - TG shuts the off
+device least far; no further cause was looked for. It stays open in signoff/pending with the margins of the
+delay at the two fast, hot crossings (4.92 and 4.83 ns), which are the smallest
+of any corner.

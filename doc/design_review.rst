@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and a second reading added two cases on the test
-mode. Each row below is a failing case that held for the plan, the fix taken in
-this design, and the bench or test that covers it. Figures name the bench and
-corner of the run that made them (``signoff sim signoff/asdm.toml BENCH --corner
-CORNER``), all on the schematic.
+mode. The first whole run was then read again, with a revised plan of the
+quantizer, and those cases are numbered 16 to 26 below. Each row is a failing
+case that held for the plan, the fix taken in this design, and the bench or test
+that covers it. Figures name the run that made them (the README names the runs).
+Run S1 was all schematic. Run S2 simulates steer, hysdac and schmitt from their
+extracted layouts and the other blocks as schematics.
 
 Serious
 -------
@@ -26,29 +28,37 @@ Serious
      - One PMOS unit feeds a cascoded 1:1 NMOS mirror (fbsource XNC1, XNM1-6,
        XNC2, XNR1-6) whose output sinks IREP.
      - ratio with signed currents: IREP is read as drawn from its node, so the
-       wrong sign gives about -300%. Run S1: -0.26 to 0.38% (tt), -0.29 to 0.41% (ss), -0.24 to 0.35% (ff), mean +/- 3 sigma of 30 samples. testmode at three corners with
-       10 samples: duty 49.97 to 50.11% over all three corners.
+       wrong sign gives about -300%. Run S2: -0.26 to 0.38% (tt), -0.29 to 0.41%
+       (ss), -0.24 to 0.35% (ff), mean +/- 3 sigma of 30 samples. testmode at
+       three corners with 10 samples: duty 49.98 to 50.11% over all three
+       corners in run S2.
    * - 2
      - A pfet_01v8 in the Schmitt trigger is below threshold at ss_1v70_m20C
        with both inputs at VCM, so the latch cannot be overturned.
      - LVT devices throughout the Schmitt trigger, and VCM from a replica of its
        self-biased inverter with input tied to output.
      - hyst, qdelay and startup at ss_1v70_m20C, with the branch currents
-       printed by hyst: in run S1 at ss_1v70_m20C the input branches carry 0.11 uA (INP side, idle) and 8.0 uA (INN side), the hysteresis is 86 mV, the delay 6.44 ns and the start-up 14.8 us. The delay misses the 5 ns row at every corner and stays open.
+       printed by hyst: in run S2 at ss_1v70_m20C the input branch carries 6.8 uA
+       with Q low, the hysteresis is 132.9 mV, the delay of the extracted
+       quantizer 4.25 ns and the start-up 14.5 us.
    * - 3
      - Hysteresis from a copy of IREF spreads about 5:1 over the corners
        (380 mV at ss, 40 to 70 mV at ff).
-     - hysdac's unit current is gm_rep dV from a half-size replica of the
-       Schmitt trigger's inverter pair, with dV across a poly resistor.
-     - hyst at every corner, all four codes printed: run S1 gives 128.7 mV (tt), 86.1 mV (ss) and 85.1 mV (ff) at code 01.
+     - hysdac's unit current is gm_rep dV from a scaled replica of the
+       Schmitt trigger's inverter pair, with dV across a poly string.
+     - hyst at every corner, all four codes printed: run S2 gives 125.6 mV
+       (tt), 132.9 mV (ss) and 98.3 mV (ff) at code 01 on the extracted
+       quantizer and hysdac.
    * - 4
      - Eq. 16 of the quantizer's paper overstates the hysteresis by 20% to
        several times at the IH/ID ratios used here.
      - The hand figure is the unexpanded square law of Eq. 9 and Eq. 10, with
        b0, IH and ID read from the same operating point; Eq. 16 is printed
        beside it.
-     - hyst at every corner and code (eq_err_pct), and tests/test_hysteresis.py
-       (0.343 b0 of hysteresis at IH/ID = 1): run S1 gives 51.2% (tt), 21.6% (ss) and 137% (ff) at code 00 against 25%, so the row stays open; Eq. 16 gives 112, 95 and 110 mV against 60, 59 and 40 mV simulated at code 00.
+     - hyst at every corner and code (eq_err_pct), and tests/test_hysteresis.py:
+       run S2 gives 31.1% (tt, code 11) and 83.7% (ff, code 00) against 25%,
+       and no figure at ss, so the row stays open (signoff/pending); Eq. 16
+       gives 211 and 229 mV against 125.6 and 98.3 mV simulated at code 01.
    * - 5
      - The INL budget was set at 1 MHz, while the carrier reaches 1.7 MHz at
        ff_1v90_85C with low cap, high Ifb and low hysteresis.
@@ -57,7 +67,9 @@ Serious
        instant sits mid-crossing on both edges, and outbuf matches steer's input
        load.
      - inl and main at ff_1v90_85C, with fc_mhz and skew_ns beside inl_pct:
-       run S1 at ff_1v90_85C gives 0.0076% FS with the carrier at 1.377 MHz and skew -0.048 ns; the switch charge is not measured apart.
+       run S2 at ff_1v90_85C gives 0.0084% FS with the carrier at 1.221 MHz
+       and skew -0.047 ns. steer's own row holds the net charge into X per
+       cycle at 0.03 to 0.08 fC over the corners (run A2).
    * - 6
      - The testmode bench never reset the controller, so every register stayed
        X in Icarus, and pass compared the previous gate's code.
@@ -65,7 +77,7 @@ Serious
        holds TEST low for 1 us, and pass is computed from the count being
        loaded.
      - testmode at three corners with 10 samples (code and pass after the
-       first gate): run S1 gives codes 10 to 31 and pass 1 in all 30 samples.
+       first gate): run S2 gives codes 11 to 22 and pass 1 in all 30 samples.
 
 Moderate
 --------
@@ -95,9 +107,10 @@ Moderate
        and -3 ns). The planted fault slow_outbuf_pulldown (outbuf's first
        pull-down drawn 8 um long) moved skew_ns from -0.22 to +1.91 ns and the
        duty cycle by -0.16%, skew times carrier, at tt in a main run before the
-       Schmitt trigger's last change, and run S1's faults check sees edge_skew
-       fail under it. The comparison with the extracted steer waits for its
-       layout (listed in signoff/pending).
+       Schmitt trigger's last change, and run S2's faults check sees edge_skew
+       fail under it. On the extracted steer, run S2 gives -0.070, -0.068 and
+       -0.047 ns (tt, ss, ff) against -0.036, -0.022 and -0.027 ns on the
+       schematic in run S2s, within 0.046 ns.
    * - 9
      - Over-range drove X below ground, and recovery missed 10 us.
      - An LVT NMOS clamp in inswap from VDD to X with its gate at VCL (VCM
@@ -109,11 +122,15 @@ Moderate
        X and VINT sit within 10 mV of VCM before the Tian probe is read. The
        resistor is 1 MOhm, not 1 GOhm, because the photodiode's own leakage
        through 1 GOhm moved VINT by 11 mV at tt and railed it at ff.
-     - loop at three corners and two photodiode capacitances: run S1 gives 84.1 and 79.1 deg (tt), 90.8 and 89.5 deg (ss), 77.9 and 74.3 deg (ff) at 0.5 and 5 pF.
+     - loop at three corners and two photodiode capacitances: run S2 gives
+       84.2 and 79.1 deg (tt), 90.9 and 89.5 deg (ss), 78.0 and 74.3 deg (ff)
+       at 0.5 and 5 pF.
    * - 11
      - The IREF mirror chain's flicker noise was left out of the noise budget.
      - 20/20 um NMOS in the IREF mirror and 960 um2 PMOS unit stacks.
-     - noise with each chain device's contribution printed: run S1 gives 0.218 nA (tt) and 0.199 nA (ss), of which the IREF mirror gives 0.212 and 0.190 nA.
+     - noise with each chain device's contribution printed: run S2 gives
+       0.218 nA (tt) and 0.199 nA (ss), of which the IREF mirror gives 0.212
+       and 0.190 nA.
    * - 12
      - The model's loop delay left out the integrator's lag.
      - Not built yet: the model is listed in signoff/pending. The loop bench
@@ -135,19 +152,127 @@ Minor
      - The dead-state start case repeated the ramp case.
      - startup steps VDD (uic) with the Schmitt trigger's tail-gate net forced
        to each rail by .ic.
-     - startup (start_low_us, start_high_us): run S1 at ss_1v70_m20C reads the tail-gate net at 0.90 V and 1.50 V 1 ns after the forced starts at 0 V and 1.7 V, so the two states do differ, and both reach a steady carrier by 13.9 us. The supply step couples the net most of the way to mid-rail within that nanosecond.
+     - startup (start_low_us, start_high_us): run S2 at ss_1v70_m20C reads the
+       tail-gate net at 0.85 V and 1.64 V 1 ns after the forced starts at 0 V
+       and 1.7 V, so the two states do differ, and both reach a steady carrier
+       by 14.5 us. The supply step couples the net most of the way to mid-rail
+       within that nanosecond. TG is labelled in the drawn quantizer, so the
+       .ic reaches its extracted net.
    * - 14
      - QB cannot come from the Schmitt trigger's self-bias side.
-     - The Schmitt trigger outputs Q only. steer builds both switch gates from
-       Q with cross-coupled NORs, so the gates overlap low and IFB is never
-       interrupted.
-     - main skew_ns.
+     - The Schmitt trigger outputs Q only. steer builds two phases from Q with
+       cross-coupled NORs, and each switch gate is the delayed phase of the
+       other side, so the switches overlap on and IFB is never interrupted.
+       The first cut drove each gate from its own phase, which opened both
+       switches for 0.12 to 0.27 ns at every edge (design notes).
+     - main skew_ns, and steer's own row net_charge on the drawn block: 0.03
+       to 0.08 fC per cycle over the corners (run A2).
    * - 15
      - The MIM model ignores mult, its corners are +/-12%, and the widest legal
        pfet is 20 um long.
      - cint is four separate MIM instances, and the unit stacks are series
        instances of L = 20 um devices.
      - main fc_mhz at ss_1v70_m20C and ff_1v90_85C.
+
+Second review
+-------------
+
+Cases 16 to 20 came from reading the first whole run as a netlist review, and
+cases 21 to 26 from a review of the revised quantizer plan against the
+requirements. Their numbers follow on from the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 22 22 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 16
+     - Serious
+     - The hysteresis pair ran as a switch: with both inputs at VCM the two
+       states carried 6.22 and 9.61 uA of IH at tt, because B rested near a rail,
+       XM5 was in triode and the hysdac units kept 0.13 V of Vds.
+     - B is bounded by limiters whose level is a ladder current through poly
+       floating on TG, and the pair is wide enough to steer IH fully within that
+       bound (design notes, Hysteresis pair running as a switch).
+     - hyst's operating points and the rows ih_states and off_device at three
+       corners: run S2 gives IH of 16.5 and 16.6 uA (tt), 11.0 and 11.2 uA (ss), 20.4 and 20.6 uA (ff) with Q low and Q high at code 01, 0.55 to 1.3% apart, and the off device at 0.21 to 4.42% of IH over every code and state. At the crossing ff_1v70_85C the off device carries 5.37% (run X1), open in signoff/pending.
+   * - 17
+     - Serious
+     - The delay was slewing before regeneration: B moved about 0.75 V at
+       0.12 V/ns before XM6 turned off, 6.81 ns at tt.
+     - B's swing from TG is about 0.4 V, and Q comes from a PMOS pair on B and
+       TG with its own tail, then one inverter.
+     - qdelay on the extracted quantizer at three corners: run S2 gives 3.31 ns (tt), 4.25 ns (ss) and 4.08 ns (ff), and the quantizer's own configuration 3.30, 4.32 and 3.97 ns with hysdac as a schematic (run A2). The plan's 3.5 ns target is missed at ss and ff (signoff/pending).
+   * - 18
+     - Serious
+     - At ss the PMOS code switch left G0 at 0.454 V against BR at 0.360 V, so a
+       switched unit gave 0.44 uA against the fixed unit's 0.74 uA.
+     - Transmission gates pass BR to G0 and G1.
+     - hyst's row unit_weight (switched units against the fixed one at code 11)
+       and hysdac's own row weight_err with 30 mismatch samples at three
+       corners: 0% in run S2 without mismatch, and at most 3.49% over 30 samples at each corner in run A2.
+   * - 19
+     - Moderate
+     - hysdac drew 21.8 uA for a half-size replica.
+     - The level shift is a 1 uA string floating on VCM in place of three 2 uA
+       followers, and the replica runs at L = 1.3 um.
+     - hyst's hysdac_ua: 27.3 uA at tt, of which IH is 16.5 uA (run S2). The 12 uA budget is missed, since the
+       quantizer's speed needs IH near the branch current (signoff/pending).
+   * - 20
+     - Moderate
+     - The hand equation assumed matched inverters while R is near 2.
+     - Each state's shift is b0 (s - 1)/(s + R) with that state's own b0, IH,
+       ID and R (model/hysteresis.py).
+     - tests/test_hysteresis.py (0.172 b0 at R = 1 and 0.121 b0 at R = 2, and
+       the shift solving both square laws); hyst's eq_err_pct: 31.1% at tt (code 11) and 83.7% at ff (code 00) in run S2, and none at ss, where the INN inverter's PMOS is off with Q high at codes 10 and 11; open in signoff/pending with the attempts of the design notes.
+   * - 21
+     - Serious
+     - A clamp on B's high level alone does not bound the slow edge, and a
+       limiter of diode-connected LVT devices clamps at a threshold that runs
+       from about 0.2 V at ff to 0.7 V at ss.
+     - Both limiters take their gate from a replica diode on the ladder, so the
+       level is the ladder's current through poly in both directions.
+     - hyst's swing_qlow_mv and swing_qhigh_mv at three corners: B - TG rests at +443 and -424 mV (tt), +389 and -397 mV (ss), +434 and -411 mV (ff) in run S2.
+   * - 22
+     - Serious
+     - The stack above TG is tight at ss: VDD - VCM must hold the unit's
+       saturation voltage and the pair's source-gate voltage.
+     - The pair runs at low overdrive with its well on VDD, and IH stays near
+       the branch current at code 01.
+     - hyst's unit_vds per state at code 01 and unit_vds_v over every code:
+       at code 01 run S2 leaves the units 0.34 and 0.37 V (tt), 0.24 and 0.28 V (ss), 0.39 and 0.43 V (ff) in the two states. At ss and codes 10 and 11 with Q high they fall to 0.15 and 0.11 V (signoff/pending).
+   * - 23
+     - Serious
+     - An inverter cannot restore Q from a bounded swing at ff.
+     - A PMOS pair on B and TG with a mirror load; its output's high level stays
+       a gate-source drop below VDD, where the plain-threshold inverter after
+       it is off at ff.
+     - qdelay at ff_1v90_85C: 4.08 ns in run S2, with Q rail to rail.
+   * - 24
+     - Serious
+     - Device probes fail once the quantizer is extracted, which would void
+       the hyst bench at every corner.
+     - hyst is one command bench: its sweep takes the hysteresis from INP and Q
+       through the netlist that signoff gives, and a second run on the
+       schematic blocks gives the operating points and the equation.
+     - The hysteresis row is judged on the extracted quantizer: run S2 gives 125.6, 132.9 and 98.3 mV at code 01.
+   * - 25
+     - Wrong for this design
+     - Test-mode duty over a fixed 16 us window errs by up to a quarter of a
+       period over the window.
+     - The testmode bench already takes the duty over whole OUT periods inside
+       the gate.
+     - testmode at three corners with 10 samples: 49.98 to 50.11% over 30 samples in run S2.
+   * - 26
+     - Minor
+     - The kit's KLayout PCells import gdsfactory, which is not installed.
+     - Magic draws every device with the kit's own procedures, and KLayout runs
+       the kit's DRC deck and draws the plots.
+     - The three layout scripts in layout/ and doc/plots/layout_plots.py.
 
 Test mode
 ---------
@@ -160,15 +285,16 @@ Test mode
      - Failing case
      - Fix in the design
      - Covered by
-   * - 16
+   * - T1
      - With the loop saturated at 2 uA when TEST rises, the replica needs
        several microseconds to pull VINT back, and a 32-clock wait let the
        first gate count too few edges.
      - The controller waits 192 clocks before its first gate, and code and
        pass are valid from 451 clocks after TEST rises.
      - testmode from a saturated start (rows testmode_recovery_code and
-       testmode_recovery_pass) at three corners: run S1 gives codes 13 (tt), 18 (ss) and 23 (ff), pass 1 at each.
-   * - 17
+       testmode_recovery_pass) at three corners: run S2 gives codes 14 (tt),
+       12 (ss) and 20 (ff), pass 1 at each.
+   * - T2
      - With CLK stopped, TEST low never reached the synchroniser, so an old
        gate could finish after TEST rose again and give a false pass.
      - TEST must be low for three running clocks before every rise of TEST,

@@ -2,7 +2,7 @@
 
 asdm is a time-encoding light-sensor front end for SKY130 imaging and ambient-light chips. It is an asynchronous sigma-delta modulator that turns a 0 to 2 uA photodiode current into a pulse train OUT whose duty cycle is Iin / 2 uA, for 1.7 to 1.9 V and -20 to 85 C. A test mode swaps the photodiode for an on-chip half-scale replica and lets a small SystemVerilog controller count carrier cycles over a 16 us gate, so a tester reads one code and one pass flag.
 
-The circuit is SPICE on the sky130A kit's devices, one block a file in `blocks/`. Nothing is drawn yet: every figure below is from the schematic.
+The circuit is SPICE on the sky130A kit's devices, one block a file in `blocks/`. The quantizer (schmitt), its hysteresis current (hysdac) and the feedback steering (steer) are drawn in Magic by the scripts in `layout/`, and the whole-circuit benches simulate their extracted netlists; the other blocks are schematics.
 
 ## Block diagram
 
@@ -16,47 +16,67 @@ The circuit is SPICE on the sky130A kit's devices, one block a file in `blocks/`
                       cint 4.2 pF (top plate on X)                 |
                               |                                    |
        VCM --> ota --> VINT --------> schmitt <-- IH -- hysdac <-- HYS1, HYS0
+                                      (NB)
                                          |
                                          +--> Q --> outbuf --> OUT --> asdm_ctrl --> CODE[5:0], PASS
                                                               CLK, TEST, LIM_LO[5:0], LIM_HI[5:0]
 ```
 
-The OTA holds the photodiode node X at VCM and integrates the photocurrent against the 2 uA feedback current IFB on cint. The quantizer is the self-biased, fully complementary differential Schmitt trigger of Jani and Oza ("Low Power Differential CMOS Schmitt Trigger with Adjustable Hysteresis", Fig. 2 and Fig. 3), whose cross-coupled pair carries the binary-weighted current from hysdac. While Q is high, steer sends IFB into X, and otherwise into PARK, a buffered copy of VCM. Charge balance makes OUT's duty cycle Iin / IFB. The datasheet is `doc/datasheet.rst` and the review of the plan is `doc/design_review.rst`.
+The OTA holds the photodiode node X at VCM and integrates the photocurrent against the 2 uA feedback current IFB on cint. The quantizer is the self-biased, fully complementary differential Schmitt trigger of Jani and Oza ("Low Power Differential CMOS Schmitt Trigger with Adjustable Hysteresis", Fig. 2 and Fig. 3), whose cross-coupled pair carries the binary-weighted current from hysdac. Limiters set by a ladder current through poly bound its output B to about 0.4 V from the self-bias node TG, and a PMOS pair on B and TG with one inverter restores Q. While Q is high, steer sends IFB into X, and otherwise into PARK, a buffered copy of VCM. Charge balance makes OUT's duty cycle Iin / IFB. The datasheet is `doc/datasheet.rst` and the review of the plan is `doc/design_review.rst`.
 
 ## Results
 
-All figures come from one whole sign-off run on the schematic (`signoff run signoff/asdm.toml`, 25 December 2026, verdict SIGNOFF OPEN), called run S1 below and in the other documents. Nothing is extracted yet, and the model is not built. Rows with samples show the range over 10 mismatch samples (30 for the replica ratio, mean +/- 3 sigma).
+The figures come from these runs, all on 25 December 2026:
+
+| run | command | what it simulates |
+|---|---|---|
+| S2 | `signoff run signoff/asdm.toml` (verdict SIGNOFF OPEN) | steer, hysdac and schmitt extracted, the other blocks as schematics |
+| S2s | `signoff sim signoff/asdm.toml main --schematic` at the three corners | every block as a schematic |
+| A2 | `signoff run` on `signoff/steer.toml`, `schmitt.toml` and `hysdac.toml` (each SIGNOFF PASS) | each drawn block alone, extracted |
+| X1 | `make crossings` | main, startup, ratio, hyst, qdelay and loop at four crossing corners, outside CI |
+| S1 | the first whole run, all schematic | kept only where a figure was not run again |
+
+Rows with samples show the range over 10 mismatch samples (30 for the replica ratio, mean +/- 3 sigma; 30 for the hysdac weights).
 
 | row | limit | tt_1v80_27C | ss_1v70_m20C | ff_1v90_85C | source | status |
 |---|---|---|---|---|---|---|
-| duty-cycle error at mid-scale | 1% at tt, 2% | 0.043% | 0.366% | 0.088% | schematic | met |
-| INL, endpoint fit, 5% to 95% | 0.2% FS | 0.0075% | 0.0015% | 0.0076% | schematic | met |
-| offset, untrimmed | reported | 0.001% FS | -0.002% FS | 0.051% FS | schematic | measured |
-| gain error, untrimmed | reported | 0.098% | 0.736% | 0.059% | schematic | measured |
-| carrier at mid-scale | 0.5 to 2 MHz | 0.823 MHz | 1.107 MHz | 1.377 MHz | schematic | met |
-| edge skew | 1 ns | -0.058 ns | -0.019 ns | -0.048 ns | schematic | met |
-| supply power | 250 uW at tt | 192.5 uW | 140.7 uW | 262.6 uW | schematic | met at tt |
-| test-mode duty, 10 samples | 49 to 51% | 49.99 to 50.08% | 49.97 to 50.11% | 49.99 to 50.08% | schematic | met |
-| test-mode code, 10 samples | 8 to 32 | 10 to 19 | 15 to 21 | 17 to 31 | schematic | met |
-| test-mode pass, 10 samples | 1 | 1 | 1 | 1 | schematic | met |
-| test-mode code from a saturated loop | 8 to 32 | 13 | 18 | 23 | schematic | met |
-| start-up | 20 us | 14.1 us | 14.8 us | 13.5 us | schematic | met |
-| replica ratio, 30 samples, mean +/- 3 sigma | +/-0.5% | -0.26 to 0.38% | -0.29 to 0.41% | -0.24 to 0.35% | schematic | met |
-| hysteresis at code 01 | 80 to 160 mV | 128.7 mV | 86.1 mV | 85.1 mV | schematic | met |
-| hysteresis equation, worst code | 25% | 51.2% | 21.6% | 137% | schematic | missed |
-| quantizer delay at 10 mV | 5 ns | 6.81 ns | 6.44 ns | 5.76 ns | schematic | missed |
-| phase margin, 0.5 pF / 5 pF | 45 deg | 84.1 / 79.1 deg | 90.8 / 89.5 deg | 77.9 / 74.3 deg | schematic | met |
-| input noise, 1 Hz to 10 kHz (stretch) | 0.3 nA | 0.218 nA | 0.199 nA | 0.220 nA | .noise estimate | met |
+| duty-cycle error at mid-scale | 1% at tt, 2% | 0.059% | 0.374% | 0.089% | extracted, S2 | met |
+| INL, endpoint fit, 5% to 95% | 0.2% FS | 0.0074% | 0.0056% | 0.0084% | extracted, S2 | met |
+| offset, untrimmed | reported | 0.002% FS | 0.002% FS | 0.051% FS | extracted, S2 | measured |
+| gain error, untrimmed | reported | 0.099% | 0.733% | 0.059% | extracted, S2 | measured |
+| carrier at mid-scale | 0.5 to 2 MHz | 0.869 MHz | 0.733 MHz | 1.221 MHz | extracted, S2 | met |
+| edge skew | 1 ns | -0.070 ns | -0.068 ns | -0.047 ns | extracted, S2 | met |
+| edge skew, schematic | | -0.036 ns | -0.022 ns | -0.027 ns | schematic, S2s | within 0.046 ns of the extracted steer |
+| supply power | 250 uW at tt | 230.9 uW | 161.3 uW | 313.9 uW | extracted, S2 | met at tt |
+| test-mode duty, 10 samples | 49 to 51% | 49.99 to 50.09% | 49.98 to 50.11% | 50.00 to 50.09% | extracted, S2 | met |
+| test-mode code, 10 samples | 8 to 32 | 13 to 16 | 11 to 14 | 19 to 22 | extracted, S2 | met |
+| test-mode pass, 10 samples | 1 | 1 | 1 | 1 | extracted, S2 | met |
+| test-mode code from a saturated loop | 8 to 32 | 14 | 12 | 20 | extracted, S2 | met |
+| start-up | 20 us | 14.1 us | 14.5 us | 13.5 us | extracted, S2 | met |
+| replica ratio, 30 samples, mean +/- 3 sigma | +/-0.5% | -0.26 to 0.38% | -0.29 to 0.41% | -0.24 to 0.35% | schematic, S2 | met |
+| hysteresis at code 01 | 80 to 160 mV | 125.6 mV | 132.9 mV | 98.3 mV | extracted, S2 | met |
+| hysteresis equation, worst code | 25% | 31.1% | not given | 83.7% | schematic, S2 | missed |
+| quantizer delay at 10 mV | 5 ns | 3.31 ns | 4.25 ns | 4.08 ns | extracted, S2 | met |
+| two states' IH apart, code 01 | 10% | 0.55% | 1.30% | 0.84% | schematic, S2 | met |
+| switched hysdac units against the fixed one | 5% | 0% | 0% | 0% | schematic, S2 | met |
+| off device against IH, worst code and state | 5% | 0.56% | 0.21% | 4.42% | schematic, S2 | met |
+| phase margin, 0.5 pF / 5 pF | 45 deg | 84.2 / 79.1 deg | 90.9 / 89.5 deg | 78.0 / 74.3 deg | schematic, S2 | met |
+| input noise, 1 Hz to 10 kHz (stretch) | 0.3 nA | 0.218 nA | 0.199 nA | 0.220 nA | .noise estimate, S2 | met |
+| schmitt alone: delay at 10 mV | 5 ns | 3.30 ns | 4.32 ns | 3.97 ns | extracted, A2 | met |
+| hysdac alone: code weights, 30 samples | 5% | | at most 3.49% over all corners | | extracted, A2 | met |
+| steer alone: net charge into X per cycle | 0.8 fC | | 0.03 to 0.08 fC over all corners | | extracted, A2 | met |
 | SNDR, model | 50 dB | | | | model | not built |
 | model against transistors | 10% | | | | model | not built |
-| controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | | Icarus | met |
-| controller flow | 0 violations, slack >= 0 | 0 violations; setup 8.94 / 9.72 ns, hold 0.80 / 0.11 ns (slow / fast) | | | OpenROAD, sky130hd | met |
+| controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | | Icarus, S2 | met |
+| controller flow | 0 violations, slack >= 0 | 0 violations; setup 8.94 / 9.72 ns, hold 0.80 / 0.11 ns (slow / fast) | | | OpenROAD, sky130hd, S2 | met |
+
+The hysteresis equation is taken from each state's operating point on the schematic blocks. At ss the INN inverter's PMOS is off with Q high at codes 10 and 11, so no figure is given there, and the row stays open. At the crossings (run X1) every row holds except the off device at fast and hot at 1.7 V (5.37% against 5%), and the quantizer delay is smallest in margin there (4.92 ns); the figures are in `doc/design_notes.rst`. All three drawn blocks are clean in Magic's full rules and the kit's KLayout deck and match in netgen (run A2), and the planted layout fault (the steer switch gates drawn without their via1) is caught by LVS.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, and the sky130A kit in `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout, and the sky130A kit in `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the main bench at the typical corner:
 
@@ -70,7 +90,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/asdm.toml`), which CI runs on a clean clone through `.ci/run`. `make logic` and `make flow` run the controller's bench and its OpenROAD flow on their own.
+`make layout` draws the three blocks into `build/gds/`, and the benches need it first. `make signoff` runs the whole sign-off (`signoff run signoff/asdm.toml`), which CI runs on a clean clone through `.ci/run`, together with the drawn blocks' own configurations (`signoff/steer.toml`, `schmitt.toml` and `hysdac.toml`). `make logic` and `make flow` run the controller's bench and its OpenROAD flow on their own. `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/crossings.toml`, outside CI. `$PYTHON_EXE doc/plots/layout_plots.py` draws the layout plots from `build/gds/`.
 
 ## Layout of the repository
 
@@ -78,9 +98,11 @@ make test
 |---|---|
 | blocks/ | one subcircuit a file; `asdm.spice` wires them |
 | benches/ | ngspice decks, one a bench, and the scripts that reduce their waveforms |
+| layout/ | Magic scripts that draw schmitt, hysdac and steer |
 | rtl/, tb/ | the test-mode controller and its Icarus bench |
 | flow/ | the controller's stock OpenROAD flow on sky130hd |
 | model/ | measurement code shared by the benches (`measure.py`) and the hysteresis equation |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the open items |
+| signoff/ | the sign-off configurations, the locked limits, the drawn blocks' own limits, and the open items |
+| crossings/ | the configuration of the crossing corners, outside CI |
 | tests/ | pytest tests, deck cases and planted faults |
 | doc/ | datasheet, design review, design notes and plots |
