@@ -35,6 +35,8 @@ The figures come from these runs, all on 25 December 2026:
 | A2 | `signoff run` on `signoff/steer.toml`, `schmitt.toml` and `hysdac.toml` (each SIGNOFF PASS) | each drawn block alone, extracted |
 | X1 | `make crossings` | main, startup, ratio, hyst, qdelay and loop at four crossing corners, outside CI |
 | S1 | the first whole run, all schematic | kept only where a figure was not run again |
+| O1 | `signoff sim signoff/asdm.toml overrange` at the three corners, on the first cut's schematic | over-range, outside CI, not repeated since |
+| F1 | a scratch deck at tt on the schematic blocks, INP held 0.3 V from VCM | the quantizer's current away from its thresholds (design notes) |
 
 Rows with samples show the range over 10 mismatch samples (30 for the replica ratio, mean +/- 3 sigma; 30 for the hysdac weights).
 
