@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -16,7 +17,10 @@ def read_supply(path):
     for fields in lines[1:]:
         if len(fields) != 2:
             raise ValueError(f"{path}: line {' '.join(fields)} is not a name and a value")
-        values[fields[0]] = float(fields[1])
+        value = float(fields[1])
+        if fields[0] in values or not math.isfinite(value):
+            raise ValueError(f"{path}: line {' '.join(fields)} is repeated or not finite")
+        values[fields[0]] = value
     needed = ["unit_weight_pct"] + [f"{block}_{state}_ua" for block in ("schmitt", "hysdac") for state in STATES]
     missing = [name for name in needed if name not in values]
     if missing:
