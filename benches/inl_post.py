@@ -3,7 +3,7 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import duty_cycle, endpoint_fit, read_columns, read_scalar, run_folder, run_post  # noqa: E402
 
 FEEDBACK_CURRENT = 2e-6

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import duty_cycle, edge_skew, read_columns, read_scalar, run_folder, run_post  # noqa: E402
 
 FEEDBACK_CURRENT = 2e-6

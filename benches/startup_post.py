@@ -3,7 +3,7 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import read_columns, run_folder, run_post, settling_time  # noqa: E402
 
 CASES = ("ramp", "low", "high")

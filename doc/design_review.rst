@@ -94,14 +94,14 @@ Moderate
      - Whole-circuit benches measured before the loop had settled.
      - Benches other than startup start from .ic near the operating point and
        measure only after three successive periods agree within 0.5%
-       (model/measure.py, settled_start); inl runs nine periods of the
+       (benches/measure.py, settled_start); inl runs nine periods of the
        slowest allowed carrier at each level.
      - tests/test_measure.py (a record that never settles gives no figure),
        main and inl.
    * - 8
      - A device-current probe for the skew fails once steer is extracted.
      - The switching instants are the kinks in VINT's slope, from line fits of
-       the ramps on either side, against OUT at VDD/2 (model/measure.py,
+       the ramps on either side, against OUT at VDD/2 (benches/measure.py,
        edge_skew).
      - tests/test_measure.py (2 ns and 5 ns delays in both orders give +3 ns
        and -3 ns). The planted fault slow_outbuf_pulldown (outbuf's first

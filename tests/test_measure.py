@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from measure import (  # noqa: E402
     MeasureError, crossings, duty_cycle, edge_skew, endpoint_fit, read_columns, read_scalar, settled_start,
     run_post, settling_time,

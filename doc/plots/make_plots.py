@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
 from measure import duty_cycle, read_columns, read_scalar  # noqa: E402
 
 HERE = os.path.dirname(__file__)
