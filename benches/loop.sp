@@ -103,5 +103,8 @@ if $?offpoint = 0
   echo "ugf_mhz = $&ugf_mhz"
   echo "loop_gain_db = $&loop_gain_db"
 end
+
+* loop gain for the plots
+wrdata loop_gain.txt loop_db loop_ph
 .endc
 .end

@@ -206,3 +206,71 @@ def endpoint_fit(inputs, duties):
     offset = duties[0] - slope * inputs[0]
     error = duties - (offset + slope * inputs)
     return 100 * float(np.max(np.abs(error))), 100 * float(offset), 100 * float(slope - 1)
+
+
+# MODE CHANGES
+
+def edge_train(time, out, vdd, start=None, stop=None):
+    """OUT's edges at VDD/2 between start and stop, in time order, as (times, kinds) with +1 rising and -1 falling."""
+    half = vdd / 2
+    rises = crossings(time, out, half, +1)
+    falls = crossings(time, out, half, -1)
+    times = np.concatenate([rises, falls])
+    kinds = np.concatenate([np.ones(len(rises), int), -np.ones(len(falls), int)])
+    inside = np.ones(len(times), bool)
+    if start is not None:
+        inside &= times > start
+    if stop is not None:
+        inside &= times <= stop
+    order = np.argsort(times[inside], kind="stable")
+    return times[inside][order], kinds[inside][order]
+
+
+def resettle_time(time, out, vdd, start, tolerance=0.005, duty_tolerance=0.002, count=3):
+    """Time from start to the first OUT edge after which every whole period is that of the settled loop.
+
+    The settled period and duty are the means of the last `count` periods between rising
+    edges, which must agree within tolerance. A period may begin on either edge. From the
+    edge returned on, every period lies within tolerance of the settled one and its duty
+    within duty_tolerance (a fraction of full scale) of the settled duty, and at least
+    `count` periods follow. Returns (resettle, period, duty).
+    """
+    edges, kinds = edge_train(time, out, vdd, start=start)
+    if len(edges) < 2 * count + 3:
+        raise MeasureError(f"{len(edges)} OUT edges after {start:.4g} s, at least {2 * count + 3} needed")
+    periods = edges[2:] - edges[:-2]
+    high = np.where(kinds[:-2] > 0, edges[1:-1] - edges[:-2], edges[2:] - edges[1:-1])
+    duties = high / periods
+
+    rising = np.nonzero(kinds[:-2] > 0)[0][-count:]
+    final = periods[rising]
+    if final.max() / final.min() - 1 > tolerance:
+        raise MeasureError("the carrier is still moving at the end of the record")
+    period, duty = float(final.mean()), float(high[rising].sum() / final.sum())
+
+    good = (np.abs(periods / period - 1) <= tolerance) & (np.abs(duties - duty) <= duty_tolerance)
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(periods) - first < count:
+        raise MeasureError(f"only {len(periods) - first} settled periods at the end of the record, {count} needed")
+    return float(edges[first] - start), period, duty
+
+
+def slow_cycle(time, out, vdd, tolerance, count=2):
+    """Duty cycle and carrier over `count` whole periods between falling edges, for a carrier too slow for duty_cycle.
+
+    A falling edge ends the short high pulse of a carrier near zero input, so the
+    periods counted from it hold the whole slow ramp. The first `count` successive
+    periods that agree within tolerance are taken. Returns (duty, frequency, first_fall,
+    last_fall, spread), spread being the periods' max/min - 1.
+    """
+    half = vdd / 2
+    falls = crossings(time, out, half, -1)
+    rises = crossings(time, out, half, +1)
+    if len(falls) < count + 1:
+        raise MeasureError(f"{len(falls)} falling edges of OUT, at least {count + 1} needed")
+    first_index = settled_start(falls, tolerance, count)
+    window = falls[first_index:first_index + count + 1]
+    high = sum(fall - rises[rises < fall][-1] for fall in window[1:])
+    periods = np.diff(window)
+    return high / (window[-1] - window[0]), count / (window[-1] - window[0]), window[0], window[-1], periods.max() / periods.min() - 1

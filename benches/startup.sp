@@ -30,9 +30,12 @@ COUT out 0 50f
 
 .control
 set num_threads=1
-save v(out) v(xdut.xq.tg)
+save v(out) v(xdut.xq.tg) v(vdd) v(xdut.vint)
 tran 0.5n 30u uic
 wrdata startup_ramp.txt v(out)
+
+* supply, VINT and OUT for the datasheet
+wrdata startup_wave.txt v(vdd) v(xdut.vint) v(out)
 alterparam tramp=1n
 alterparam tgic=0
 reset

@@ -1,0 +1,54 @@
+* hyschange: hysteresis code stepped up and down while the loop runs at mid-scale
+.include ../blocks/asdm.spice
+.param vdd=1.8 cpd=2p iin=1u tup=13u
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+IREF vdd iref 2u
+CREF iref 0 1p
+
+* PHOTODIODE
+XPD 0 pd sky130_fd_pr__diode_pw2nd_05v5 area={cpd/0.95f} perim={4*sqrt(cpd/0.95f)}
+IPD pd 0 {iin}
+
+* HYSTERESIS CODE: 01, 00, 11, 00, 10, 01
+* Segments of about 8, 5, 15, 5, 11 and 8 us, each a few carrier periods at its code.
+* 00 to 11 and 11 to 00 are the largest steps, and they and 10 to 01 move both pins.
+VHYS1 hys1s 0 pwl(0 0 {tup} 0 {tup+1n} {vdd} 28u {vdd} 28.001u 0 33u 0 33.001u {vdd} 44u {vdd} 44.001u 0)
+RHYS1 hys1s hys1 100
+VHYS0 hys0s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 {tup} 0 {tup+1n} {vdd} 28u {vdd} 28.001u 0 44u 0 44.001u {vdd})
+RHYS0 hys0s hys0 100
+
+* NORMAL MODE
+VTEST tests 0 0
+RTEST tests test 100
+
+* DEVICE UNDER TEST
+xdut vdd 0 pd iref hys1 hys0 test out asdm
+COUT out 0 50f
+
+.ic v(xdut.vint)=0.9 v(xdut.x)=0.9
+
+.control
+set num_threads=1
+save v(out) v(hys1) v(hys0) v(xdut.vint) v(xdut.vcm)
+
+* STEP TO 11 AS VINT FALLS THROUGH VCM
+* The step to 11 switches three units on at once. Their gates, parked at VDD, pull
+* the units' common gate up and IH nearly to zero for some 50 ns, so the quantizer
+* acts at once wherever VINT is. With VINT at VCM this comes nearest a double edge.
+tran 0.5n 12.5u
+let cross_a = 0
+let cross_b = 0
+meas tran cross_a when v(xdut.vint)=v(xdut.vcm) fall=1 td=11u
+meas tran cross_b when v(xdut.vint)=v(xdut.vcm) fall=2 td=11u
+let tup_at = cross_b + ceil((13u - cross_b)/(cross_b - cross_a))*(cross_b - cross_a)
+alterparam tup = $&tup_at
+reset
+
+tran 0.5n 52u
+wrdata hyschange.txt v(out) v(hys1) v(hys0)
+let iin_level = @ipd[dc]
+wrdata hyschange_iin.txt iin_level
+.endc
+.end

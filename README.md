@@ -99,11 +99,11 @@ make test
 | folder | contents |
 |---|---|
 | blocks/ | one subcircuit a file; `asdm.spice` wires them |
-| benches/ | ngspice decks, one a bench, and the scripts that reduce their waveforms |
+| benches/ | ngspice decks and command benches, one a bench, and the scripts that reduce their waveforms (`measure.py`) |
 | layout/ | Magic scripts that draw schmitt, hysdac and steer |
 | rtl/, tb/ | the test-mode controller and its Icarus bench |
 | flow/ | the controller's stock OpenROAD flow on sky130hd |
-| model/ | measurement code shared by the benches (`measure.py`) and the hysteresis equation |
+| model/ | the edge-to-edge loop model (`asdm.py`) and the quantizer's hysteresis equation |
 | signoff/ | the sign-off configurations, the locked limits, the drawn blocks' own limits, and the open items |
 | crossings/ | the configuration of the crossing corners, outside CI |
 | tests/ | pytest tests, deck cases and planted faults |
