@@ -397,3 +397,71 @@ subthreshold slope is shallowest, so the same 0.4 V of B - TG shuts the off
 device least far; no further cause was looked for. It stays open in signoff/pending with the margins of the
 delay at the two fast, hot crossings (4.92 and 4.83 ns), which are the smallest
 of any corner.
+
+Loop model against the first cut
+--------------------------------
+
+The loop model (model/asdm.py) steps VINT from edge to edge. It takes the
+hysteresis, the delays at five input slopes, IFB, the switch charge, the OTA's
+gain and unity-gain frequency and the noise spectrum from the model bench's
+block runs at each corner, and compares its mid-scale carrier with a short
+transistor run of its own.
+
+Run M1 puts the first cut's blocks (the tree of run S1) under the model bench, in
+a scratch configuration, on the schematic. The first cut's quantizer has no NB
+pin, so its instance in the quantizer deck loses that pin, and the static
+thresholds are searched 10 mV either side of the triangle's instead of 2 mV.
+Nothing else in the bench changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - S1, main bench
+     - Model bench's own transistor run
+     - Model against S1
+   * - tt_1v80_27C
+     - 0.838 MHz
+     - 0.823 MHz
+     - 0.821 MHz
+     - +1.8%
+   * - ss_1v70_m20C
+     - not run
+     - 1.107 MHz
+     - not run
+     -
+   * - ff_1v90_85C
+     - 1.364 MHz
+     - 1.377 MHz
+     - 1.377 MHz
+     - -1.0%
+
+At ss the quantizer deck found no falling edge of Q while it looked for the
+first cut's lower static threshold, even with a window of 80 mV below the
+triangle's threshold. The first cut's lower threshold ran away at ss (see the
+quantizer note above), and the cause of this miss was not looked for further.
+On the drawn design the model is within 0.3% (tt), 0.04% (ss) and 0.8% (ff) of
+its own transistor run (run S3).
+
+The first cut's delays at the slowest slope (0.1 uA into 4.2 pF) were 40.9 ns
+rising at tt and 24.1 and 27.9 ns at ff, against 16.6 and 20.0 ns on the drawn
+design. The model takes each delay at its own slope, because the loop's rising
+ramp at 5% of full scale is ten times slower than at mid-scale.
+
+Code step up kicks the hysteresis units
+---------------------------------------
+
+The hyschange bench steps the code 01, 00, 11, 00, 10, 01 at 1 uA. On every
+step that switches units on, the new units' gates, parked at VDD while off,
+are connected to hysdac's common gate BR through their transmission gates. In
+run H1 (scratch copies of the hyschange deck at ss, probing BR) the step pulled BR from 0.38 V to 1.07 V on 00 to 11, and IH nearly
+vanished for about 50 ns. The quantizer then decides wherever VINT is, and the
+first interval after the step is 0.60 to 0.61 of the settled half-period at
+code 00 at every corner.
+
+This is an early edge, not a double edge. In run H1 the step placed
+from -20 to +20 ns around VINT crossing VCM gave no interval shorter than
+197 ns. The rows hold (shortest pulse 131 to 209 ns, longest interval within
+1.01 of the longer settled half-period). The fix, parking the off units' gates
+near BR, is not taken and the find stays in signoff/pending.

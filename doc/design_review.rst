@@ -133,9 +133,12 @@ Moderate
        and 0.190 nA.
    * - 12
      - The model's loop delay left out the integrator's lag.
-     - Not built yet: the model is listed in signoff/pending. The loop bench
-       prints the unity-gain frequency it will take.
-     - loop prints ugf_mhz.
+     - The model adds 1/(2 pi f) to each delay, where f is the integrator
+       loop's unity-gain frequency from the model bench's own loop run at 2 pF
+       (11.1, 11.3 and 10.8 MHz, so 14.1 to 14.7 ns).
+     - model at three corners: run S3 gives the model's mid-scale carrier
+       within 0.29% (tt), 0.04% (ss) and 0.84% (ff) of the bench's own
+       transistor run; tests/test_model.py checks that the lag acts as a delay.
 
 Minor
 -----
