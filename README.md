@@ -81,7 +81,7 @@ Every figure of the earlier run S2 that S3 ran again came out the same. Rows wit
 | controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | | Icarus, S3 | met |
 | controller flow | 0 violations, slack >= 0 | 0 violations; setup 8.94 / 9.72 ns, hold 0.80 / 0.11 ns (slow / fast) | | | OpenROAD, sky130hd, S3 | met |
 
-The hysteresis equation is taken from each state's operating point on the schematic blocks. At ss the INN inverter's PMOS is off with Q high at codes 10 and 11, so no figure is given there, and the row stays open. The zero-input row runs at ff_1v90_85C alone, since only there does the photodiode's leakage (about 1 nA) give a carrier that a transient run can reach. The TEST-fall figure is taken with TEST falling at the start of the short interval (datasheet, test mode). At the crossings (run X1) every row holds except the off device at fast and hot at 1.7 V (5.37% against 5%), and the quantizer delay is smallest in margin there (4.92 ns); the figures are in `doc/design_notes.rst`. All three drawn blocks are clean in Magic's full rules and the kit's KLayout deck and match in netgen (run A2). The planted faults are each caught in R1: a shorted replica mirror stack (replica ratio), a controller that passes on the previous gate's count (logic bench), a slow pull-down in outbuf (edge skew), the IREF mirror drawn at logic size (SNDR, model) and, in `signoff/steer.toml`, the steer switch gates drawn without their via1 (LVS).
+The hysteresis equation is taken from each state's operating point on the schematic blocks. At ss the INN inverter's PMOS is off with Q high at codes 10 and 11, so no figure is given there, and the row stays open. The zero-input row runs at ff_1v90_85C alone, since only there does the photodiode's leakage (about 1 nA) give a carrier that a transient run can reach. The TEST-fall figure is taken with TEST falling at the start of the short interval (datasheet, test mode). At the crossings (run X1) every row holds except the off device at fast and hot at 1.7 V (5.37% against 5%), and the quantizer delay is smallest in margin there (4.92 ns); the figures are in `doc/design_notes.rst`. All three drawn blocks are clean in Magic's full rules and the kit's KLayout deck and match in netgen (run A2). The four planted faults of `signoff/asdm.toml` are each caught in R1: a shorted replica mirror stack (replica ratio), a controller that passes on the previous gate's count (logic bench), a slow pull-down in outbuf (edge skew) and the IREF mirror drawn at logic size (SNDR, model). The layout fault of `signoff/steer.toml`, the steer switch gates drawn without their via1, is caught by LVS.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
