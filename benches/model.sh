@@ -21,8 +21,10 @@ deck() {
 deck cap "capacitance of cint and of the photodiode junction at VCM"
 deck switch "feedback current and net switch charge into X at 1 MHz"
 deck quantizer "hysteresis, static thresholds and loop delays at five input slopes"
-deck loop "integrator loop gain and unity-gain frequency, Tian probe"
-deck noise "input-referred current noise, loop balanced at 2 uA"
+deck loop "integrator loop gain and unity-gain frequency, Tian probe" \
+  ".include $root/benches/loop_rig.spice"
+deck noise "input-referred current noise, loop balanced at 2 uA" \
+  ".include $root/benches/noise_rig.spice"
 deck transistor "whole loop at mid-scale, six settled carrier periods" \
   "$(sed -n '/^\.subckt asdm /,/^\.ends/p' "$root/blocks/asdm.spice")" \
   ".include $root/benches/normal_mode.spice"

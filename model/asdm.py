@@ -181,7 +181,8 @@ def run(parameters, source, duration):
     VINT is followed as u, relative to the middle of the two thresholds. With IFB off it
     rises at Iin/C; with IFB on it falls at (IFB - Iin)/C. Each threshold crossing turns
     IFB over after the quantizer's delay at that slope plus the integrator's lag, and
-    u runs on in the old direction meanwhile. Returns the OUT edges (rises, falls).
+    u runs on in the old direction meanwhile. Returns the OUT edges (rises, falls), and
+    fails if a ramp never reaches its threshold before `duration`.
     """
     p = parameters
     c = p.c_effective
@@ -204,7 +205,8 @@ def run(parameters, source, duration):
                               lambda t: p.i_fb - source.current(t),
                               start, max(target, 0) / max(p.i_fb - source.current(start), 1e-15))
         if crossing is None:
-            break
+            # a ramp that never reaches its threshold would leave OUT flat for the rest
+            raise ValueError(f"the loop stops at {time:.6g} s: the ramp never reaches its threshold")
         current = source.current(crossing)
         slope = (p.i_fb - current) / c if feedback else current / c
         switch = crossing + p.delay(not feedback, slope) + lag

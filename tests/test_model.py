@@ -33,6 +33,12 @@ def test_ideal_carrier_and_duty(level):
     assert measured == pytest.approx(duty, abs=1e-6)
 
 
+@pytest.mark.parametrize("level", [0.0, IFB])
+def test_stuck_loop_fails(level):
+    with pytest.raises(ValueError):
+        run(ideal(), Input(level), 100e-6)
+
+
 def test_carrier_halves_with_twice_the_hysteresis():
     assert steady(ideal(v_hyst=2 * VH), 1e-6)[0] == pytest.approx(steady(ideal(), 1e-6)[0] / 2, rel=0.005)
 
