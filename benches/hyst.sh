@@ -15,7 +15,7 @@ cd "$SIGNOFF_DIR"
 # STATES ON THE SCHEMATIC BLOCKS
 # Device probes do not survive extraction, so this run always includes the schematics.
 {
-  echo "* hyst states: operating point of each state at the four codes, schematic"
+  echo "* hyst states: rest and trip points of each state at the four codes, schematic"
   cat "$SIGNOFF_HEADER"
   for block in bias hysdac schmitt steer outbuf; do
     echo ".include $root/blocks/$block.spice"
@@ -24,11 +24,17 @@ cd "$SIGNOFF_DIR"
   cat "$root/benches/hyst_states.spice"
 } > states.sp
 
-for run in sweep states; do
-  ngspice -b $run.sp > $run.log 2>&1 || { echo "hyst: ngspice failed on $run.sp" >&2; exit 1; }
-  if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|Timestep too small|simulation\(s\) aborted' $run.log; then
-    echo "hyst: ngspice reported errors in $run.log" >&2
-    exit 1
-  fi
-done
+# ngspice's exit status, and the errors it reports only in its log
+run() {
+  ngspice -b "$1.sp" > "$1.log" 2>&1 &&
+    ! grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|Timestep too small|simulation\(s\) aborted' "$1.log"
+}
+
+run sweep || { echo "hyst: ngspice failed or reported errors on sweep.sp, see sweep.log" >&2; exit 1; }
+
+# A failed states run removes its tables, so its figures are left out and hyst_mv stays.
+if ! run states; then
+  echo "hyst: ngspice failed or reported errors on states.sp, see states.log" >&2
+  rm -f hyst_states.txt hyst_trip.txt hyst_supply.txt
+fi
 python3 "$root/benches/hyst_post.py"

@@ -3,8 +3,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.hysteresis import (STATES, error_pct, hysteresis, hysteresis_eq16, read_states, read_sweep,
-                              state_terms, threshold_shift, worst_code)
+from model.hysteresis import (STATES, error_pct, read_states, read_sweep, read_trips, shift_eq16, trip_shift,
+                              trip_terms, worst_code)
 
 
 def read_supply(path):
@@ -28,23 +28,60 @@ def read_supply(path):
     return values
 
 
-def figures(sweep, states, supply):
+def trip_lines(name, trip, rest):
+    """Shift, Eq. 16's term and the figures of one state at its trip point."""
+    state = trip["state"]
+    b, ih, id_branch, ratio, feed, id_other, vds = trip_terms(trip)
+    shift = trip_shift(b, ih, id_branch, ratio, feed, id_other, vds)
+    eq16 = shift_eq16(b, ih, id_branch, ratio)
+    limiter = trip["limh_a"] if state == "qlow" else trip["liml_a"]
+    tag = f"{name}_{state}"
+    return shift, eq16, [
+        f"thr{tag}_mv = {trip['thr_v'] * 1e3:.2f}",
+        f"b{tag}_v = {b:.4f}",
+        f"ih{tag}_ua = {trip['ih_a'] * 1e6:.3f}",
+        f"lim{tag}_ua = {limiter * 1e6:.3f}",
+        f"id{tag}_ua = {id_branch * 1e6:.3f}",
+        f"r{tag} = {ratio:.3f}",
+        f"s{tag} = {math.sqrt(1 + ih / id_branch):.3f}",
+        f"t{tag} = {math.sqrt(1 + feed / id_other):.3f}",
+        f"vds{tag}_v = {vds:.4f}",
+        f"dvp{tag}_mv = {(trip['vp_v'] - rest['vp_v']) * 1e3:.1f}",
+        f"dvn{tag}_mv = {(trip['vn_v'] - rest['vn_v']) * 1e3:.1f}",
+        f"shift{tag}_mv = {shift * 1e3:.2f}",
+    ]
+
+
+def sweep_figures(sweep):
+    lines = [f"vh{code:02b}_mv = {sweep[code] * 1e3:.2f}" for code in range(4)]
+    lines.append(f"hyst_mv = {sweep[1] * 1e3:.2f}")
+    return lines
+
+
+def figures(sweep, states, supply, trips):
     lines = []
     notes = []
     for code in range(4):
         name = f"{code:02b}"
-        lines.append(f"vh{name}_mv = {sweep[code] * 1e3:.2f}")
+        lines.append(f"vhs{name}_mv = {sum(row['thr_v'] for row in trips[code]) * 1e3:.2f}")
         try:
-            equation = hysteresis(states[code])
-            for row in states[code]:
-                b0, ih, id_branch, ratio = state_terms(row)
-                lines.append(f"shift{name}_{row['state']}_mv = {threshold_shift(b0, ih, id_branch, ratio) * 1e3:.2f}")
-                lines.append(f"r{name}_{row['state']} = {ratio:.3f}")
+            equation = 0.0
+            eq16 = 0.0
+            for trip, rest in zip(trips[code], states[code]):
+                if trip["b_v"] <= 0:
+                    raise ValueError(f"{trip['state']} has its switching PMOS off at the trip (b {trip['b_v']:.3f} V)")
+                shift, shift16, state_lines = trip_lines(name, trip, rest)
+                equation += shift
+                eq16 += shift16
+                lines.extend(state_lines)
+                if trip["vds_v"] < trip["b_v"]:
+                    notes.append(f"hyst: code {name} {trip['state']}: the switching PMOS has Vds {trip['vds_v']:.3f} V "
+                                 f"under its overdrive b {trip['b_v']:.3f} V at the trip, so the equation takes it in triode")
         except ValueError as error:
-            notes.append(f"hyst: no equation at code {name}: {error} (a switching inverter's device is below threshold)")
+            notes.append(f"hyst: no equation at code {name}: {error}")
             continue
         lines.append(f"eq{name}_mv = {equation * 1e3:.2f}")
-        lines.append(f"eq16_{name}_mv = {hysteresis_eq16(states[code]) * 1e3:.2f}")
+        lines.append(f"eq16_{name}_mv = {eq16 * 1e3:.2f}")
         lines.append(f"err{name}_pct = {error_pct(equation, sweep[code]):.2f}")
 
     # STATES AT THE DEFAULT CODE
@@ -69,11 +106,10 @@ def figures(sweep, states, supply):
     lines.append(f"schmitt_ua = {max(supply[f'schmitt_{state}_ua'] for state in STATES):.2f}")
     lines.append(f"hysdac_ua = {max(supply[f'hysdac_{state}_ua'] for state in STATES):.2f}")
 
-    lines.append(f"hyst_mv = {sweep[1] * 1e3:.2f}")
-    if notes:
+    if any("no equation" in note for note in notes):
         notes.append("hyst: eq_err_pct is left out, since it is the worst of all four codes")
     else:
-        _, worst = worst_code(sweep, states)
+        _, worst = worst_code(sweep, trips)
         lines.append(f"eq_err_pct = {worst:.2f}")
     return lines, notes
 
@@ -82,15 +118,23 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         sweep = read_sweep(os.path.join(folder, "hyst_sweep.txt"))
-        states = read_states(os.path.join(folder, "hyst_states.txt"))
-        supply = read_supply(os.path.join(folder, "hyst_supply.txt"))
-        lines, notes = figures(sweep, states, supply)
     except (OSError, ValueError) as error:
         print(f"hyst: {error}", file=sys.stderr)
         return 1
-    print("hyst: hyst_mv and vh*_mv come from INP and Q through the netlist given; the equation, currents, levels and")
-    print("hyst: ratios come from operating points of the schematic blocks, so they are schematic figures")
-    print("\n".join(notes + lines))
+
+    # The sweep's figures stand without the states run, so a failed states run
+    # leaves out only its own figures, and their rows fail as not measured.
+    try:
+        states = read_states(os.path.join(folder, "hyst_states.txt"))
+        supply = read_supply(os.path.join(folder, "hyst_supply.txt"))
+        trips = read_trips(os.path.join(folder, "hyst_trip.txt"))
+        lines, notes = figures(sweep, states, supply, trips)
+    except (OSError, ValueError) as error:
+        print(f"hyst: no schematic figures: {error}", file=sys.stderr)
+        lines, notes = [], [f"hyst: no schematic figures: {error}"]
+    print("hyst: hyst_mv and vh*_mv come from INP and Q through the netlist given; the equation, the thresholds found")
+    print("hyst: by bisection, the currents, levels and ratios come from the schematic blocks, so they are schematic figures")
+    print("\n".join(notes + sweep_figures(sweep) + lines))
     return 0
 
 

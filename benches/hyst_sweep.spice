@@ -34,7 +34,8 @@ foreach code 0 1 2 3
     alterparam hys0 = 1
   end
   reset
-  tran 5n 40u
+  * A 5 ns step is 0.15 mV of the triangle, well under the threshold's resolution.
+  tran 5n 40u 0 5n
 
   * a failed measure keeps the old value, so clear each one first
   * A code whose thresholds were not both found writes no row, so the post script fails.

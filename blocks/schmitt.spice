@@ -1,10 +1,16 @@
 .subckt schmitt VDD VSS INP INN IH NB Q
 
 * INPUT INVERTERS
-XM1 B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=1.32 l=0.65 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 $ about 14 uA a branch at tt, since the delay scales with it
-XM2 B INP VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.65 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 $ ratio to XM1 sets VCM low enough for the PMOS at ss
-XM3 TG INN VN VSS sky130_fd_pr__nfet_01v8_lvt w=1.32 l=0.65 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
-XM4 TG INN VP VDD sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.65 ad=0.5452 as=0.5452 pd=4.34 ps=4.34
+* Each input device is two fingers of half its width, as drawn: the model bins by
+* finger width, so one 1.32 um device carries about 10% less than two of 0.66 um.
+XM1A B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=0.66 l=0.65 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ about 14 uA a branch at tt, since the delay scales with it
+XM1B B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=0.66 l=0.65 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+XM2A B INP VP VDD sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.65 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 $ ratio to XM1 sets VCM low enough for the PMOS at ss
+XM2B B INP VP VDD sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.65 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+XM3A TG INN VN VSS sky130_fd_pr__nfet_01v8_lvt w=0.66 l=0.65 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+XM3B TG INN VN VSS sky130_fd_pr__nfet_01v8_lvt w=0.66 l=0.65 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+XM4A TG INN VP VDD sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.65 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+XM4B TG INN VP VDD sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.65 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
 
 * SELF-BIASED TAILS
 XM7 VP TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ wide so it stays in triode

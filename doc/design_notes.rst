@@ -465,3 +465,168 @@ from -20 to +20 ns around VINT crossing VCM gave no interval shorter than
 197 ns. The rows hold (shortest pulse 131 to 209 ns, longest interval within
 1.01 of the longer settled half-period). The fix, parking the off units' gates
 near BR, is not taken and the find stays in signoff/pending.
+
+Hysteresis equation at the trip points
+--------------------------------------
+
+Run S3 took the equation's terms with both inputs at VCM, where neither state
+obeys the square law's premises. With Q low the upper limiter XMCH held B and
+took 14.1 of the 16.5 uA of IH at tt, and with Q high IH on TG had already
+weakened the PMOS tail. The hyst bench now reads the terms where each state
+trips.
+
+The states run, on the schematic blocks, finds each state's threshold by
+bisection. INP starts 0.3 V on the resting side, ramps to a hold level and stays
+there for 2.2 us, and the trial counts as held if Q keeps its level. Eleven
+halvings between VCM and 0.3 V place the fold within 0.15 mV. INP is then held
+3 mV short of the last trial that held, and the trip point's terms are read
+there. The sum of the two bisected thresholds agrees with the sweep on the
+extracted quantizer within 0.8 mV at every code and corner, so the operating
+point and the sweep see the same trigger. hyst_mv still comes from the sweep
+alone, and a failed states run now leaves out only its own figures.
+
+XM1 to XM4 are now written as the two fingers that layout/schmitt.tcl draws
+(0.66 um for the NMOS, 0.94 um for the PMOS). No other schmitt device is drawn
+in fingers, and ``signoff extract signoff/schmitt.toml schmitt`` still matches.
+The rest-point rows moved by less than 0.1 point against run S3 (ih_states
+0.53, 1.36 and 0.75%, off_device 0.57, 0.22 and 4.33% at tt, ss and ff).
+
+Run E1 is ``signoff sim signoff/asdm.toml hyst --corner CORNER`` at the three
+corners on this tree. Its trip points at code 01:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and state
+     - IH into the switching node
+     - Limiter current
+     - ID
+     - b
+     - Switching PMOS Vds
+     - VP, VN against rest
+     - Threshold
+   * - tt, Q low
+     - 15.78 uA
+     - 3.61 uA (XMCH, from B)
+     - 11.56 uA
+     - 0.426 V
+     - 0.543 V
+     - -3.0, -0.2 mV
+     - 58.6 mV
+   * - tt, Q high
+     - 15.94 uA
+     - 2.46 uA (XMCL, into B)
+     - 7.76 uA
+     - 0.348 V
+     - 0.424 V
+     - +17.0, -4.5 mV
+     - 67.4 mV
+   * - ss, Q low
+     - 10.39 uA
+     - 2.15 uA
+     - 4.70 uA
+     - 0.228 V
+     - 0.595 V
+     - -1.1, -0.1 mV
+     - 58.6 mV
+   * - ss, Q high
+     - 10.82 uA
+     - 1.50 uA
+     - 1.70 uA
+     - 0.122 V
+     - 0.459 V
+     - +26.5, -3.9 mV
+     - 73.7 mV
+   * - ff, Q low
+     - 18.70 uA
+     - 4.38 uA
+     - 19.80 uA
+     - 0.651 V
+     - 0.497 V
+     - -6.1, -0.5 mV
+     - 46.6 mV
+   * - ff, Q high
+     - 18.69 uA
+     - 3.15 uA
+     - 16.42 uA
+     - 0.599 V
+     - 0.433 V
+     - +7.3, -3.1 mV
+     - 51.7 mV
+
+A limiter still carries 14 to 23% of IH at the trip. With Q low XMCH takes it
+from the switching node, and with Q high XMCL feeds it into B, so the other
+inverter's NMOS carries it. At code 01 the tails move by at most 27 mV between
+rest and trip, and reading b at the trip carries that movement.
+
+We made three attempts of this method. Each takes b, IH and ID at the trip, and
+they differ only in the algebra. The signed error of the equation against the
+sweep is given per code (00, 01, 10, 11). Attempts 23 and 24 were evaluated with
+a scratch script on E1's trip tables, and attempt 25 is the bench's own
+eq_err_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt_1v80_27C
+     - ss_1v70_m20C
+     - ff_1v90_85C
+   * - 23
+     - b (s - 1)/(1 + R), IH the pair's on device, R from the switching
+       inverter
+     - +36.5, +28.1, +28.5, +36.8%
+     - +10.7, +3.7%, none, none
+     - +84.0, +73.0, +80.1, +92.3%
+   * - 24
+     - Eq. 13 and Eq. 15 each with its own feedback current:
+       b (s - t)/(R + t), s from IH net of the limiter on the switching node,
+       t from the off device and limiter on the other node
+     - +2.3, +1.4, +2.4, +13.5%
+     - -11.1, -14.8%, none, none
+     - +23.0, +24.1, +35.0, +49.3%
+   * - 25
+     - attempt 24 with a PMOS current of 2 b Vds - Vds^2 once its Vds is under
+       b, and R from the other inverter's currents and overdrives with the same
+       law, since the switching PMOS may have left saturation
+     - +4.0, +3.2, +5.2, +6.9%
+     - -11.0, -19.1%, none, none
+     - +21.9, +10.3, +3.7, +0.1%
+
+Attempt 25 is installed (model/hysteresis.py, trip_shift). It reduces to
+b (s - 1)/(1 + R) when the other node carries nothing and the PMOS is
+saturated. Its worst code gives 6.9% at tt and 21.9% at ff. At ss there is no
+figure: with Q high at codes 10 and 11 the INN inverter's PMOS is off at the
+trip (b = -0.052 and -0.139 V), so the bench leaves eq_err_pct out and the row
+stays open. This is the hysdac code range of finding 29, and ss must be run
+again once the base of N0 units is in hysdac.
+
+What remains is the square law itself:
+
+- At ff the switching PMOS runs at 0.60 to 0.68 V of overdrive, and its Vds at
+  the trip is under b at every code. A scratch copy of E1's states deck at ff
+  that also probes vdsat (run E2) puts it past BSIM's own saturation edge from
+  code 01 up (Vds 0.436 and 0.499 V against vdsat 0.519 and 0.553 V at code 01),
+  and 0.03 to 0.09 V inside saturation at code 00. Code 00 is the worst code
+  there (+21.9%). Its PMOS sits near the saturation edge, where BSIM's current
+  still falls with Vds and the square law's does not. This was not separated
+  further.
+- At tt, codes 10 and 11 put the Q-high PMOS in triode too (Vds 0.214 and
+  0.038 V against b 0.224 and 0.107 V).
+- At ss with Q high b is only 0.12 V at code 01, near weak inversion, and the
+  equation reads 19% low.
+- The terms are read 3 mV short of each fold, so an exact square law would
+  give the hysteresis 6 mV under the sweep's (10% at code 00, 2% at code 11).
+
+A switching PMOS that leaves saturation at its own trip is a design fault of the
+trigger, not of the equation. With Q low, B stands about 0.4 V above TG on its
+limiter, which leaves the INP inverter's PMOS about 0.5 V between VP and B, less
+than its overdrive at ff. With Q high, IH raises TG and does the same to the INN
+inverter's PMOS. A smaller bound on B - TG, or a PMOS with a lower overdrive,
+would give it room. Neither was tried here, because the trigger's sizes were
+outside this change.
+
+The states run now takes about 120 short transients a corner. In E1 the whole
+hyst bench took 45 s (tt), 55 s (ss) and 47 s (ff) on one thread, of which the
+sweep took 17 s at ff.
