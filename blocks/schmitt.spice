@@ -1,8 +1,8 @@
 .subckt schmitt VDD VSS INP INN IH NB Q
 
 * INPUT INVERTERS
-* Each input device is two fingers of half its width, as drawn: the model bins by
-* finger width, so one 1.32 um device carries about 10% less than two of 0.66 um.
+* Each input device is written as the two fingers that are drawn, since the model
+* bins by finger width and one wide device would not match the layout.
 XM1A B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=0.66 l=0.65 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ about 14 uA a branch at tt, since the delay scales with it
 XM1B B INP VN VSS sky130_fd_pr__nfet_01v8_lvt w=0.66 l=0.65 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 XM2A B INP VP VDD sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.65 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 $ ratio to XM1 sets VCM low enough for the PMOS at ss
