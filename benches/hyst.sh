@@ -32,7 +32,8 @@ run() {
 
 run sweep || { echo "hyst: ngspice failed or reported errors on sweep.sp, see sweep.log" >&2; exit 1; }
 
-# A failed states run removes its tables, so its figures are left out and hyst_mv stays.
+# A failed states run removes its tables: the post script then prints the sweep's
+# figures for the log and fails the bench.
 if ! run states; then
   echo "hyst: ngspice failed or reported errors on states.sp, see states.log" >&2
   rm -f hyst_states.txt hyst_trip.txt hyst_supply.txt

@@ -122,8 +122,9 @@ def main():
         print(f"hyst: {error}", file=sys.stderr)
         return 1
 
-    # The sweep's figures stand without the states run, so a failed states run
-    # leaves out only its own figures, and their rows fail as not measured.
+    # The sweep's figures are printed even when the states run failed, but the bench
+    # still fails then, since signoff voids a command bench that ran a failed simulation.
+    failed = False
     try:
         states = read_states(os.path.join(folder, "hyst_states.txt"))
         supply = read_supply(os.path.join(folder, "hyst_supply.txt"))
@@ -132,10 +133,11 @@ def main():
     except (OSError, ValueError) as error:
         print(f"hyst: no schematic figures: {error}", file=sys.stderr)
         lines, notes = [], [f"hyst: no schematic figures: {error}"]
+        failed = True
     print("hyst: hyst_mv and vh*_mv come from INP and Q through the netlist given; the equation, the thresholds found")
     print("hyst: by bisection, the currents, levels and ratios come from the schematic blocks, so they are schematic figures")
     print("\n".join(notes + sweep_figures(sweep) + lines))
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -141,9 +141,9 @@ def bench_folder(tmp_path, with_states=True):
     return tmp_path
 
 
-def test_hysteresis_printed_without_the_states_run(tmp_path, monkeypatch, capsys):
+def test_hysteresis_printed_without_the_states_run_but_the_bench_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder(tmp_path, with_states=False)))
-    assert main() == 0
+    assert main() == 1
     lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     assert figure(lines, "hyst_mv") == pytest.approx(100.0)
     assert not any(line.startswith(("eq_err_pct", "ih_state_pct", "off_pct")) for line in lines)
