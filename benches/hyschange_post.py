@@ -1,4 +1,4 @@
-"""Stall, double-edge and duty figures of the hyschange bench."""
+"""Stall, double-edge, first-interval and duty figures of the hyschange bench."""
 
 import os
 import sys
@@ -10,6 +10,8 @@ from measure import MeasureError, crossings, duty_cycle, edge_train, read_column
 
 FEEDBACK_CURRENT = 2e-6
 MERGE = 50e-9  # pins moving within this of each other make one code step
+SETTLED = 3  # last intervals of a kind in a segment that make its settled interval
+AT_ONCE = 30e-9  # an edge this soon after a step down is the quantizer acting at once
 
 
 def code_steps(time, hys1, hys0, vdd):
@@ -47,9 +49,33 @@ def step_intervals(edges, step, stop):
     return closed, stop - np.concatenate([before[-1:], after])[-1]
 
 
+def first_interval_error(edges, kinds, step, stop, lower):
+    """|first whole interval after the first edge at the new code / settled interval of its kind - 1|.
+
+    The interval that spans the step is left out, since it lies between the old and new
+    half-periods even when the step is clean. On a step that lowers IH, an edge within
+    AT_ONCE of the step is the quantizer acting on VINT already past the new threshold,
+    not at it, so the interval after that edge is left out too. The settled interval of
+    a kind (OUT high after a rising edge, low after a falling one) is the mean of the
+    last SETTLED of that kind before stop.
+    """
+    inside = (edges > step) & (edges <= stop)
+    times, marks = edges[inside], kinds[inside]
+    if lower and len(times) and times[0] - step <= AT_ONCE:
+        times, marks = times[1:], marks[1:]
+    if len(times) < 2:
+        raise MeasureError(f"no whole OUT interval after the code step at {step:.4g} s")
+    first = times[1] - times[0]
+    same = np.diff(times)[marks[:-1] == marks[0]]
+    if len(same) < SETTLED + 1:
+        raise MeasureError(f"only {len(same)} intervals of a kind after the code step at {step:.4g} s, "
+                           f"{SETTLED + 1} needed")
+    return abs(first / np.mean(same[-SETTLED:]) - 1)
+
+
 def hysteresis_figures(time, out, hys1, hys0, vdd, iin):
     bounds, codes = code_steps(time, hys1, hys0, vdd)
-    edges, _ = edge_train(time, out, vdd)
+    edges, kinds = edge_train(time, out, vdd)
 
     # SETTLED CARRIER OF EACH SEGMENT
     halves, duties = [], []
@@ -66,12 +92,14 @@ def hysteresis_figures(time, out, hys1, hys0, vdd, iin):
     # two codes: the interval that spans a step down can be a whole old one, and the
     # next runs from past the new threshold to the other, (H_old + H_new)/2 at most.
     # Nor is any shorter than the shorter of the two, so a ratio under 1 is an early edge.
-    stall, shortest, early = 0.0, np.inf, np.inf
+    stall, shortest, early, first = 0.0, np.inf, np.inf, 0.0
     for index in range(1, len(codes)):
         closed, gap = step_intervals(edges, bounds[index], bounds[index + 1])
         stall = max(stall, max(closed.max(), gap) / max(halves[index - 1], halves[index]))
         shortest = min(shortest, closed.min())
         early = min(early, closed.min() / min(halves[index - 1], halves[index]))
+        lower = int(codes[index], 2) < int(codes[index - 1], 2)
+        first = max(first, first_interval_error(edges, kinds, bounds[index], bounds[index + 1], lower))
 
     lines = []
     for code in sorted(set(codes)):
@@ -81,7 +109,7 @@ def hysteresis_figures(time, out, hys1, hys0, vdd, iin):
                   (f"duty_{code}_pct", 100 * duties[worst])]
     error = max(abs(duty - iin / FEEDBACK_CURRENT) for duty in duties)
     return lines + [("duty_err_pct", 100 * error), ("stall_ratio", stall), ("pulse_min_ns", 1e9 * shortest),
-                    ("pulse_ratio", early)]
+                    ("pulse_ratio", early), ("first_err_pct", 100 * first)]
 
 
 def figures():

@@ -1,6 +1,12 @@
-* hysdac_weights: IH at the four codes, and the binary weights' worst error against code 00
+* hysdac_weights: IH at the four codes, and the code weights' worst error against code 00
 .include ../blocks/bias.spice
 .param vdd=1.8 hys1=0 hys0=0
+
+* BASE UNITS
+* The one count of hysdac's fixed units. tests/test_hysdac.py checks that the
+* block and its layout hold exactly this many.
+.param n0=15
+.csparam base={n0}
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
@@ -53,15 +59,15 @@ foreach code 0 1 2 3
 end
 
 * WEIGHTS
-* Code c should give (c + 1) times the current of code 00.
+* Code c should give (N0 + c)/N0 times the current of code 00.
 if $ok = 1
   let ih00_ua = $ih0
   let ih01_ua = $ih1
   let ih10_ua = $ih2
   let ih11_ua = $ih3
-  let err01 = abs(ih01_ua/(2*ih00_ua) - 1)
-  let err10 = abs(ih10_ua/(3*ih00_ua) - 1)
-  let err11 = abs(ih11_ua/(4*ih00_ua) - 1)
+  let err01 = abs(ih01_ua/((base + 1)/base*ih00_ua) - 1)
+  let err10 = abs(ih10_ua/((base + 2)/base*ih00_ua) - 1)
+  let err11 = abs(ih11_ua/((base + 3)/base*ih00_ua) - 1)
   compose errors values $&err01 $&err10 $&err11
   let weight_err_pct = 100*vecmax(errors)
   echo "ih00_ua = $&ih00_ua"

@@ -9,11 +9,12 @@ set size {
     tail_n     {w 0.8  l 0.5}
     tail_p     {w 1.7  l 0.35}
     switch_n   {w 0.42 l 0.15}
-    switch_p   {w 0.42 l 0.15}
+    switch_p0  {w 1    l 0.15}
+    switch_p1  {w 2    l 0.15}
     inverter_p {w 0.84 l 0.15}
     unit       {w 2.5  l 2}
 }
-set resistor_l 35
+set resistor_l 33.5
 
 # DEVICES
 # Nfet keys begin with n, which place uses to align them by their gate's upper edge.
@@ -27,7 +28,8 @@ set devices {
     ntail     nfet_01v8_lvt nfetlvt tail_n     nside
     ptail     pfet_01v8_lvt pfetlvt tail_p     pside
     nswitch   nfet_01v8     nfet    switch_n   nside
-    pswitch   pfet_01v8     pfet    switch_p   pside
+    pswitch0  pfet_01v8     pfet    switch_p0  pside
+    pswitch1  pfet_01v8     pfet    switch_p1  pside
     pinverter pfet_01v8     pfet    inverter_p pside
     punit     pfet_01v8     pfet    unit       pside
 }
@@ -62,14 +64,15 @@ load hysdac -silent
 # theirs above. Every net of the channel between them has one m2 row.
 set ntop -3.7
 set row {
-    PS 0 VPR 0 HYS0B 0 HYS1B 0 IH 0
+    PS 0 VPR 0 IH 0
     GHI 1
     BR 2
-    TGR 3 G0 3
-    G1 4
-    NH 5 VNR 5 HYS0 5 HYS1 5
+    TGR 3 D0 3
+    D1 4
+    NH 5 VNR 5 HYS0 5 HYS1 5 HYS0B 5 HYS1B 5
     GLO 6
 }
+set untapped {HYS0 HYS1}   ;# one gate each, labelled on its m1 line
 proc rowy {net} {expr {-0.6 - 0.4 * [dict get $::row $net]}}
 
 set ptop 0
@@ -95,7 +98,8 @@ proc line {x0 y0 x1 y1} {
 }
 
 proc tap {net x} {
-    global vias
+    global vias untapped
+    if {$net in $untapped} return
     via1 $x [rowy $net]
     dict lappend vias $net $x
 }
@@ -206,8 +210,8 @@ proc pin {net x0 y0 x1 y1} {
 
 # COLUMNS
 # Each entry: pfet, its {drain gate source} or DUMMY for one tied to VDD, nfet, its nets, flip.
-# The unit row is in a common-centroid order, D 19 20 18 21 17 21 18 20 19 D,
-# mirrored about XM17.
+# The unit row is mirrored about its middle, with the diode fingers and XM19A near it
+# and the two HYS1 units opposite each other.
 set sections {
     string {
         {pstring {PS PS VDD}     nstring {PS NH VSS}   ""}
@@ -220,23 +224,34 @@ set sections {
     }
     switches {
         {pinverter {HYS0B HYS0 VDD} nswitch {HYS0B HYS0 VSS} ""}
-        {pswitch {G0 HYS0B BR}      nswitch {G0 HYS0 BR}     ""}
-        {pswitch {G0 HYS0 VDD}      "" {}                    ""}
+        {pswitch0 {IH HYS0B D0}     nswitch {VSS HYS0B D0}   ""}
         {pinverter {HYS1B HYS1 VDD} nswitch {HYS1B HYS1 VSS} ""}
-        {pswitch {G1 HYS1B BR}      nswitch {G1 HYS1 BR}     ""}
-        {pswitch {G1 HYS1 VDD}      "" {}                    ""}
+        {pswitch1 {IH HYS1B D1}     nswitch {VSS HYS1B D1}   ""}
     }
     units {
         {punit DUMMY "" {} ""}
-        {punit {IH G0 VDD} "" {} ""}
-        {punit {IH G1 VDD} "" {} ""}
         {punit {IH BR VDD} "" {} ""}
-        {punit {IH G1 VDD} "" {} ""}
+        {punit {IH BR VDD} "" {} ""}
+        {punit {IH BR VDD} "" {} ""}
+        {punit {IH BR VDD} "" {} ""}
+        {punit {IH BR VDD} "" {} ""}
+        {punit {D1 BR VDD} "" {} ""}
+        {punit {IH BR VDD} "" {} ""}
+        {punit {IH BR VDD} "" {} ""}
         {punit {BR BR VDD} "" {} ""}
-        {punit {IH G1 VDD} "" {} h}
+        {punit {BR BR VDD} "" {} ""}
+        {punit {D0 BR VDD} "" {} ""}
         {punit {IH BR VDD} "" {} h}
-        {punit {IH G1 VDD} "" {} h}
-        {punit {IH G0 VDD} "" {} h}
+        {punit {BR BR VDD} "" {} h}
+        {punit {BR BR VDD} "" {} h}
+        {punit {IH BR VDD} "" {} h}
+        {punit {IH BR VDD} "" {} h}
+        {punit {D1 BR VDD} "" {} h}
+        {punit {IH BR VDD} "" {} h}
+        {punit {IH BR VDD} "" {} h}
+        {punit {IH BR VDD} "" {} h}
+        {punit {IH BR VDD} "" {} h}
+        {punit {IH BR VDD} "" {} h}
         {punit DUMMY "" {} h}
     }
 }
@@ -246,6 +261,9 @@ set sectiongap 1.0
 set xright 0.0
 set xcolumn {}
 foreach {section entries} $sections {
+    # Widen the gap before the units, since the string's left heads reach into it
+    # and must keep clear of the last switch column's nfet.
+    if {$section eq "units"} {set xright [expr {$xright + 0.8}]}
     foreach entry $entries {
         lassign $entry pkey pnets nkey nnets flip
         set width $half($pkey)
@@ -272,7 +290,7 @@ dict for {net places} $vias {
 
 # RAILS AND TAPS
 set xfirst [expr {[lindex [dict get $xcolumn string] 0] - $half(pstring)}]
-set xlastn [expr {[lindex [dict get $xcolumn switches] end-1] + $half(nswitch)}]
+set xlastn [expr {[lindex [dict get $xcolumn switches] end] + $half(nswitch)}]
 foreach {net diff contact x0 x1} [list VDD nsd nsc $xfirst $xend VSS psd psc $xfirst $xlastn] {
     set y $rail($net)
     rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
@@ -293,7 +311,7 @@ set xunits [expr {[lindex [dict get $xcolumn units] 0] - $half(punit)}]
 set xghi [expr {$xunits - $sectiongap / 2.0}]
 set xglo [expr {$xghi + 0.6}]
 set xstring [expr {$xghi - 0.3 + $headout}]
-set ystring [expr {[rowy G1] - 0.6 - $stringhalf - 0.46}]   ;# the implant reaches 0.46 um past the poly
+set ystring [expr {[rowy D1] - 0.6 - $stringhalf - 0.46}]   ;# the implant reaches 0.46 um past the poly
 getcell hysdac_string 90 child 0 0 parent [um $xstring] [um $ystring]
 lassign [lmap bx [lsort -real -decreasing $barx] {expr {$ystring + $bx}}] ya yb yc yd
 set left [list [expr {$xstring - $headout}] [expr {$xstring - $headin}]]
@@ -327,10 +345,10 @@ proc linepin {net x above} {
     pin $net [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.15}]
 }
 lassign [dict get $xcolumn string] xs1
-lassign [dict get $xcolumn switches] xw1 - - xw4
+lassign [dict get $xcolumn switches] xw1 - xw3 -
 linepin NH $xs1 0
 linepin HYS0 $xw1 0
-linepin HYS1 $xw4 0
+linepin HYS1 $xw3 0
 linepin IH [lindex [lsort -real [dict get $vias IH]] 0] 1
 
 # OUTPUT

@@ -271,6 +271,8 @@ def test_ideal_loop_has_its_half_periods_and_no_stall_or_double_edge():
     assert 0.5 < lines["stall_ratio"] <= 1.0 + 2e-3
     assert lines["pulse_min_ns"] == pytest.approx(1e9 * LADDER["00"] / SLOPE, rel=2e-3)
     assert lines["pulse_ratio"] == pytest.approx(1.0, abs=2e-3)
+    # The step to 00 at 8.1 us finds VINT past the new threshold, and OUT turns at once.
+    assert lines["first_err_pct"] == pytest.approx(0.0, abs=0.2)
 
 
 def test_a_step_down_at_the_old_threshold_lasts_one_old_half_period():
@@ -326,6 +328,46 @@ def test_an_early_edge_after_a_step_up_is_caught():
     lines = dict(hysteresis_figures(time, out, hys1, hys0, VDD, 1e-6))
     assert lines["pulse_ratio"] == pytest.approx((step + 1e-9 - last) / (LADDER["00"] / SLOPE), rel=0.01)
     assert lines["pulse_ratio"] < 0.9
+    # A step up never skips its first edge, so the long interval after the early one is judged.
+    following = edges[edges > step][1]
+    assert lines["first_err_pct"] == pytest.approx(100 * ((following - step - 1e-9) / (LADDER["11"] / SLOPE) - 1),
+                                                   rel=0.01)
+
+
+def nudge(moves):
+    """Edit that moves the second edge after the step into SCHEDULE[index] by a fraction of that code's half-period."""
+    def edit(rises, falls):
+        edges = np.sort(rises + falls)
+        shifted = {}
+        for index, fraction in moves.items():
+            step, code = SCHEDULE[index]
+            second = edges[edges > step][1]
+            shifted[second] = second + fraction * LADDER[code] / SLOPE
+        return [shifted.get(t, t) for t in rises], [shifted.get(t, t) for t in falls]
+    return edit
+
+
+@pytest.mark.parametrize("fraction", [0.2, -0.2])
+def test_a_long_or_short_first_interval_after_a_step(fraction):
+    time, out, hys1, hys0 = hysteresis_wave(edit=nudge({2: fraction}))
+    lines = dict(hysteresis_figures(time, out, hys1, hys0, VDD, 1e-6))
+    assert lines["first_err_pct"] == pytest.approx(20.0, abs=0.3)
+
+
+@pytest.mark.parametrize("moves, worst", [({2: 0.12, 4: -0.25}, 25.0), ({2: -0.25, 4: 0.12}, 25.0),
+                                          ({2: 0.25, 4: 0.12}, 25.0), ({2: 0.12, 4: 0.25}, 25.0)])
+def test_the_first_interval_figure_takes_the_worst_step(moves, worst):
+    time, out, hys1, hys0 = hysteresis_wave(edit=nudge(moves))
+    lines = dict(hysteresis_figures(time, out, hys1, hys0, VDD, 1e-6))
+    assert lines["first_err_pct"] == pytest.approx(worst, abs=0.3)
+
+
+def test_a_step_without_a_whole_interval_after_it_fails():
+    # The last step comes so late that OUT changes once after it.
+    schedule = SCHEDULE[:-1] + [(52e-6 - 0.9 * LADDER["01"] / SLOPE, "01")]
+    time, out, hys1, hys0 = hysteresis_wave(schedule)
+    with pytest.raises(MeasureError):
+        hysteresis_figures(time, out, hys1, hys0, VDD, 1e-6)
 
 
 @pytest.mark.parametrize("first, last", [(1.0e-6, 1.02e-6), (1.02e-6, 1.0e-6)])
