@@ -465,3 +465,173 @@ from -20 to +20 ns around VINT crossing VCM gave no interval shorter than
 197 ns. The rows hold (shortest pulse 131 to 209 ns, longest interval within
 1.01 of the longer settled half-period). The fix, parking the off units' gates
 near BR, is not taken and the find stays in signoff/pending.
+
+Fixed base of hysteresis units and steered code units
+-----------------------------------------------------
+
+hysdac now gives IH = Iu (N0 + HYS0 + 2 HYS1) with N0 = 15 fixed units. Every
+unit and each of the diode's four fingers is one 2.5/2 um pfet, so a unit
+carries a quarter of the replica's imbalance. The switched units (XM19A on D0,
+XM20A and XM21A on D1) keep their gates on BR. A complementary pair on each bit,
+gated by the code inverter's output, sends their drain current either to IH or
+into VSS. The string is 33.5 um a bar.
+
+We chose N0 from the trigger's Q-high state at ss_1v70_m20C, where IH enters TG
+and lifts the tails. The estimate of N0 near 8 in the architecture note (section
+After the rebuild) came from the units' Vds alone, but the INN inverter's PMOS
+leaves its region first. Scratch copies of
+the worktree with hysdac written for each N0 and the string at 35 um ran the hyst
+bench with ``--schematic`` at ss_1v70_m20C (code 11 with Q high, and code 10 of
+the previous block on its own tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - hysdac
+     - IH at code 11
+     - INN PMOS overdrive b0
+     - INN PMOS current
+     - Unit Vds
+   * - previous hysdac, code 10 (three units of two fingers)
+     - 14.4 uA
+     - -123 mV
+     - 7 nA
+     - 0.153 V
+   * - N0 = 7, diode of two fingers
+     - 13.8 uA
+     - -72 mV
+     - 68 nA
+     - 0.182 V
+   * - N0 = 15, diode of four fingers
+     - 12.9 uA
+     - 7 mV
+     - 0.37 uA
+     - 0.224 V
+
+N0 = 15 is the smallest base that keeps both the PMOS above threshold and the
+units above 0.2 V. With four diode fingers it gives code 01 the 4 Iu of the old
+table, but the replica's bias moved with the diode, and IH at code 01 rose by 5%
+(17.3 uA at tt). The string went from 35 to 33.5 um to bring it back to 16.7 uA.
+
+The code step
+~~~~~~~~~~~~~
+
+A step up used to join units whose gates were parked at VDD to BR (see the note
+on the code-step kick above). Now no unit's gate moves on a step. The IH-side
+switch drops 3.3 to 6.5 mV at the unit current over the corners and crossings,
+and a dumped drain rests within 6 mV of VSS. The
+dumped units add about 2 uA of supply current at code 01 (two units of about
+1 uA at tt).
+
+The hyschange bench now prints first_err_pct, the worst over all steps of
+|first whole interval after the first OUT edge at the new code / settled
+interval of the same kind at that code - 1|. On a step down, an edge within
+30 ns of the step is the quantizer acting on VINT that is already past the new
+threshold, so the interval after the next edge is taken. With the narrower code
+span, code 00 is only 7% faster than code 01, and at tt and ss the deck's first
+run (to 12.5 us) finds no second fall of VINT after 11 us. The tt and ss figures
+come from a scratch copy of the deck whose first run lasts 14 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (hyschange, drawn blocks extracted)
+     - tt_1v80_27C
+     - ss_1v70_m20C
+     - ff_1v90_85C
+   * - first_err_pct
+     - 0.33%
+     - 0.0045%
+     - 0.0056%
+   * - stall_ratio
+     - 1.001
+     - 1.008
+     - 1.002
+   * - pulse_min_ns
+     - 436 ns
+     - 525 ns
+     - 391 ns
+   * - duty_err_pct
+     - 0.059%
+     - 0.374%
+     - 0.090%
+
+Hysteresis and headroom
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures come from ``signoff sim signoff/asdm.toml hyst --corner CORNER`` and
+``signoff sim crossings/crossings.toml hyst --corner CORNER``. The hysteresis is
+swept on the extracted hysdac and schmitt. Unit Vds (VDD - V(IH)), the INN
+PMOS's overdrive and the off device come from the schematic states run. The
+switched units' own Vds, which includes the switch drop, was read from a scratch
+copy of the states deck that probes D0 and D1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vh at 00, 01, 10, 11 (mV)
+     - Worst unit Vds (code 11, Q low)
+     - Switched unit Vds, code 11
+     - Least INN PMOS b0 (code 11, Q high)
+     - Off device, worst
+   * - tt_1v80_27C
+     - 118.6, 127.6, 137.1, 147.9
+     - 0.322 V
+     - 0.316 V
+     - 268 mV
+     - 0.28%
+   * - ss_1v70_m20C
+     - 127.4, 138.7, 151.1, 164.6
+     - 0.234 V
+     - 0.227 V
+     - 35 mV
+     - 0.07%
+   * - ff_1v90_85C
+     - 93.4, 99.1, 106.0, 112.9
+     - 0.353 V
+     - 0.351 V
+     - 527 mV
+     - 3.93%
+   * - ss_1v90_m20C
+     - 126.3, 135.4, 145.8, 155.6
+     - 0.306 V
+     - 0.297 V
+     - 182 mV
+     - 0.05%
+   * - ff_1v70_85C
+     - 88.9, 95.3, 101.4, 107.9
+     - 0.287 V
+     - 0.285 V
+     - 434 mV
+     - 4.65%
+   * - ss_1v70_m20C_rclow
+     - 81.6, 88.1, 94.9, 101.9
+     - 0.259 V
+     - 0.253 V
+     - 146 mV
+     - 0.41%
+   * - ff_1v90_85C_rchigh
+     - 133.8, 142.3, 150.9, 158.3
+     - 0.262 V
+     - 0.259 V
+     - 479 mV
+     - 3.84%
+
+The off device at ff_1v70_85C now stays under 5% (4.65% against 5.37%), since
+the top code carries less IH. At ss_1v70_m20C the INN inverter's PMOS keeps only
+35 mV of overdrive at code 11 with Q high, which is the thinnest margin of the
+block.
+
+The drawn block
+~~~~~~~~~~~~~~~
+
+The unit row holds 22 fingers and two dummies, mirrored about its middle, with
+the diode fingers and XM19A near the middle and XM20A and XM21A opposite each
+other. The block is 103.5 by 11.6 um (1196 um2, against 767 um2 before). It is
+clean in Magic's full rules and the kit's KLayout deck and matches in netgen.
+``signoff run signoff/hysdac.toml`` ends SIGNOFF PASS, with the weight row at
+1.25% worst over 30 samples at each of the three corners (ss_1v70_m20C, sample
+15). The row now compares IH(c) with (N0 + c)/N0 IH(00), and N0 is the n0
+parameter of ``benches/hysdac_weights.sp``, which tests/test_hysdac.py checks
+against the block and its layout script.
