@@ -3,7 +3,7 @@ CONFIG := signoff/asdm.toml
 CORNER ?= tt_1v80_27C
 PYTHON ?= python3
 
-.PHONY: all rtl test main signoff logic flow layout crossings clean
+.PHONY: all rtl test main signoff logic flow layout crossings overrange clean
 
 all: rtl
 
@@ -49,3 +49,8 @@ clean:
 # Outside CI: each block's shortest bench at the crossings of the ranges.
 crossings: rtl layout
 	$(SIGNOFF) sim crossings/crossings.toml main startup ratio hyst qdelay loop -j 4 --out build/signoff/crossings
+
+# OVER-RANGE
+# Outside CI: no row reads its figures, so signoff run leaves it out.
+overrange: rtl layout
+	$(SIGNOFF) sim $(CONFIG) overrange --corner tt_1v80_27C,ss_1v70_m20C,ff_1v90_85C -j 3 --out build/signoff/overrange

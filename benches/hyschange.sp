@@ -29,6 +29,10 @@ COUT out 0 50f
 
 .ic v(xdut.vint)=0.9 v(xdut.x)=0.9
 
+* STEP CONTROL
+* trtol=1 and at most 4 ns, as in the main bench.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(out) v(hys1) v(hys0) v(xdut.vint) v(xdut.vcm)
@@ -37,7 +41,7 @@ save v(out) v(hys1) v(hys0) v(xdut.vint) v(xdut.vcm)
 * The step to 11 switches three units on at once. Their gates, parked at VDD, pull
 * the units' common gate up and IH nearly to zero for some 50 ns, so the quantizer
 * acts at once wherever VINT is. With VINT at VCM this comes nearest a double edge.
-tran 0.5n 12.5u
+tran 0.5n 12.5u 0 4n
 let cross_a = 0
 let cross_b = 0
 meas tran cross_a when v(xdut.vint)=v(xdut.vcm) fall=1 td=11u
@@ -46,7 +50,7 @@ let tup_at = cross_b + ceil((13u - cross_b)/(cross_b - cross_a))*(cross_b - cros
 alterparam tup = $&tup_at
 reset
 
-tran 0.5n 52u
+tran 0.5n 52u 0 4n
 wrdata hyschange.txt v(out) v(hys1) v(hys0)
 let iin_level = @ipd[dc]
 wrdata hyschange_iin.txt iin_level

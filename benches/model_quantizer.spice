@@ -68,7 +68,8 @@ alterparam v3 = $low
 alterparam t4 = 42u
 alterparam v4 = $low
 reset
-tran 5n 40u
+* 5 ns places each threshold within 0.15 mV on this slope.
+tran 5n 40u 0 5n
 let up_sweep = 0
 let down_sweep = 0
 meas tran up_sweep find v(vins) when v(q)=$half rise=1

@@ -6,6 +6,10 @@ IPD pd 0 {iin}
 * START NEAR THE OPERATING POINT
 .ic v(xdut.vint)=0.9 v(xdut.x)=0.9
 
+* STEP CONTROL
+* trtol=1 and at most 4 ns, as in the main bench.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(out) v(vdd)
@@ -14,7 +18,7 @@ save v(out) v(vdd)
 * three successive periods first agree within 0.5%, as measure.py's duty_cycle
 * finds them. 30 us is only a ceiling.
 stop when time > 2u
-tran 0.5n 30u
+tran 0.5n 30u 0 4n
 let pause = 2u
 let half = v(vdd)[0]/2
 set half = "$&half"

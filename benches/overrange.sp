@@ -9,6 +9,10 @@ IPD pd 0 pwl(0 4u 20u 4u 20.01u 1u)
 
 .ic v(xdut.vint)=0.9 v(xdut.x)=0.9
 
+* STEP CONTROL
+* trtol=1 and at most 4 ns, as in the main bench.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(out) v(xdut.x)
@@ -17,7 +21,7 @@ foreach capacitance 0.5p 2p 5p
   let index = index + 1
   alterparam cpd=$capacitance
   reset
-  tran 0.5n 45u
+  tran 0.5n 45u 0 4n
   wrdata overrange_{$&index}.txt v(out) v(xdut.x)
 end
 .endc

@@ -50,7 +50,8 @@ set vcm0 = "$&vcm0"
 set half = "$&half"
 alterparam vmid = $vcm0
 reset
-tran 5n 40u
+* The triangle moves 30 mV a us, so 5 ns places each threshold within 0.15 mV.
+tran 5n 40u 0 5n
 
 * a failed measure keeps the old value, so clear each one first
 let vup = 0
@@ -73,7 +74,8 @@ alterparam vup = $vupv
 alterparam vdn = $vdnv
 alterparam sweep = 0
 reset
-tran 0.2n 16u
+* The delay is a few ns, so the step is held at 0.2 ns through the whole run.
+tran 0.2n 16u 0 0.2n
 let tin_r = 0
 let tq_r = 0
 let tin_f = 0

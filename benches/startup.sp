@@ -28,10 +28,14 @@ COUT out 0 50f
 * Holds the Schmitt trigger's tail-gate net at either rail when the run starts.
 .ic v(xdut.xq.tg)={tgic*vdd}
 
+* STEP CONTROL
+* trtol=1 and at most 4 ns, as in the main bench.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(out) v(xdut.xq.tg) v(vdd) v(xdut.vint)
-tran 0.5n 30u uic
+tran 0.5n 30u 0 4n uic
 wrdata startup_ramp.txt v(out)
 
 * supply, VINT and OUT for the datasheet
@@ -39,12 +43,12 @@ wrdata startup_wave.txt v(vdd) v(xdut.vint) v(out)
 alterparam tramp=1n
 alterparam tgic=0
 reset
-tran 0.5n 30u uic
+tran 0.5n 30u 0 4n uic
 wrdata startup_low.txt v(out)
 meas tran tg_low_1ns_v find v(xdut.xq.tg) at=1n
 alterparam tgic=1
 reset
-tran 0.5n 30u uic
+tran 0.5n 30u 0 4n uic
 wrdata startup_high.txt v(out)
 meas tran tg_high_1ns_v find v(xdut.xq.tg) at=1n
 .endc

@@ -32,12 +32,16 @@ COUT out 0 50f
 * start in their test-mode state.
 .ic v(xdut.vint)=0.9 v(xdut.x)=0.9
 
+* STEP CONTROL
+* trtol=1 and at most 4 ns, as in the main bench.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(out) v(test) v(pd) v(xdut.x)
 
 * TEST-MODE CARRIER
-tran 0.5n 6u
+tran 0.5n 6u 0 4n
 let half = @vdd[dc]/2
 let test_edge_3 = 0
 let test_edge_4 = 0
@@ -60,7 +64,7 @@ let tfall_at = test_edge_4 + ceil((7u - test_edge_4)/period)*period + 50n
 let tstop = tfall_at + 36u
 alterparam tfall = $&tfall_at
 reset
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 4n
 wrdata testfall.txt v(out) v(test) v(pd) v(xdut.x)
 let iin_level = @ipd[dc]
 wrdata testfall_iin.txt iin_level

@@ -51,22 +51,27 @@ xctrl vdd 0 clk test out lo0 lo1 lo2 lo3 lo4 lo5 hi0 hi1 hi2 hi3 hi4 hi5
 * START NEAR THE OPERATING POINT, OR SATURATED
 .ic v(xdut.vint)={0.9 + saturated*0.75} v(xdut.x)={0.9 - saturated*0.4}
 
+* STEP CONTROL
+* trtol=1 and at most 4 ns, as in the main bench.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(out) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pass)
-tran 0.5n 30.5u
+* The clock's edges set most of the steps, so the run ends soon after the code is valid.
+tran 0.5n 29.5u 0 4n
 wrdata testmode.txt v(out)
 
 * CODE AND PASS
-* Valid from 451 clocks after TEST rises (29.2 us); the next gate ends at 45 us.
-meas tran supply find v(vdd) at=30u
-meas tran bit0 find v(code0) at=30u
-meas tran bit1 find v(code1) at=30u
-meas tran bit2 find v(code2) at=30u
-meas tran bit3 find v(code3) at=30u
-meas tran bit4 find v(code4) at=30u
-meas tran bit5 find v(code5) at=30u
-meas tran flag find v(pass) at=30u
+* Valid from 451 clocks after TEST rises (29.2 us) until the next gate ends at 45 us.
+meas tran supply find v(vdd) at=29.4u
+meas tran bit0 find v(code0) at=29.4u
+meas tran bit1 find v(code1) at=29.4u
+meas tran bit2 find v(code2) at=29.4u
+meas tran bit3 find v(code3) at=29.4u
+meas tran bit4 find v(code4) at=29.4u
+meas tran bit5 find v(code5) at=29.4u
+meas tran flag find v(pass) at=29.4u
 let half = supply/2
 let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half) + 32*(bit5 gt half)
 let pass = flag gt half
