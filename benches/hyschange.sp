@@ -38,16 +38,22 @@ set num_threads=1
 save v(out) v(hys1) v(hys0) v(xdut.vint) v(xdut.vcm)
 
 * STEP TO 11 AS VINT FALLS THROUGH VCM
-* The step to 11 switches three units on at once. Their gates, parked at VDD, pull
-* the units' common gate up and IH nearly to zero for some 50 ns, so the quantizer
-* acts at once wherever VINT is. With VINT at VCM this comes nearest a double edge.
-tran 0.5n 12.5u 0 4n
+* The step to 11 moves both pins and adds three units to IH. With VINT at VCM a
+* step that disturbed IH, as the units' gates once did when they joined BR, would
+* make the quantizer act at once and come nearest a double edge. The first run
+* finds two falls of VINT through VCM after 11 us: the mid-scale carrier period is
+* 0.8 to 1.4 us over the corners (run S3), so the 3 us to 14 us hold two.
+tran 0.5n 14u 0 4n
 let cross_a = 0
 let cross_b = 0
 meas tran cross_a when v(xdut.vint)=v(xdut.vcm) fall=1 td=11u
 meas tran cross_b when v(xdut.vint)=v(xdut.vcm) fall=2 td=11u
-let tup_at = cross_b + ceil((13u - cross_b)/(cross_b - cross_a))*(cross_b - cross_a)
-alterparam tup = $&tup_at
+if cross_b > cross_a and cross_a > 0
+  let tup_at = cross_b + ceil((13u - cross_b)/(cross_b - cross_a))*(cross_b - cross_a)
+  alterparam tup = $&tup_at
+else
+  echo "hyschange: no two falls of VINT through VCM after 11 us; the step to 11 stays at 13 us"
+end
 reset
 
 tran 0.5n 52u 0 4n

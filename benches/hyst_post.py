@@ -102,6 +102,7 @@ def figures(sweep, states, supply, trips):
     rows = [row for code in range(4) for row in states[code]]
     lines.append(f"off_pct = {max(100 * row['off_a'] / row['ih_a'] for row in rows):.2f}")
     lines.append(f"unit_vds_v = {min(row['unit_vds_v'] for row in rows):.4f}")
+    lines.append(f"b0_min_v = {min(row['b0_v'] for row in rows):.4f}")
     lines.append(f"unit_weight_pct = {supply['unit_weight_pct']:.2f}")
     lines.append(f"schmitt_ua = {max(supply[f'schmitt_{state}_ua'] for state in STATES):.2f}")
     lines.append(f"hysdac_ua = {max(supply[f'hysdac_{state}_ua'] for state in STATES):.2f}")

@@ -137,7 +137,7 @@ foreach code 0 1 2 3
       set hold = "$&hold"
       alterparam vhold = $hold
       reset
-      save v(inp) v(q) v(ih) v(vdd) v(xq.b) v(xq.tg) v(xq.vp) v(xq.vn) i(vddq) i(vddh)
+      save v(inp) v(q) v(ih) v(xhys.d0) v(xhys.d1) v(vdd) v(xq.b) v(xq.tg) v(xq.vp) v(xq.vn) i(vddq) i(vddh)
       save @m.xq.xm5.{$pch}[id] @m.xq.xm6.{$pch}[id] @m.xq.xmch.{$pch}[id] @m.xq.xmcl.{$nch}[id]
       save @m.xq.{$pd}a.{$pch}[id] @m.xq.{$pd}b.{$pch}[id] @m.xq.{$pd}a.{$pch}[vgs] @m.xq.{$pd}a.{$pch}[vth] @m.xq.{$pd}a.{$pch}[vds]
       save @m.xq.{$nd}a.{$nch}[id] @m.xq.{$nd}b.{$nch}[id] @m.xq.{$nd}a.{$nch}[vgs] @m.xq.{$nd}a.{$nch}[vth]
@@ -156,6 +156,8 @@ foreach code 0 1 2 3
       let i_limh = 0
       let i_liml = 0
       let vih = 0
+      let vd0 = 0
+      let vd1 = 0
       let vb = 0
       let vtg = 0
       let vvp = 0
@@ -166,6 +168,8 @@ foreach code 0 1 2 3
       meas tran i_limh avg @m.xq.xmch.{$pch}[id] from=$from to=$to
       meas tran i_liml avg @m.xq.xmcl.{$nch}[id] from=$from to=$to
       meas tran vih avg v(ih) from=$from to=$to
+      meas tran vd0 avg v(xhys.d0) from=$from to=$to
+      meas tran vd1 avg v(xhys.d1) from=$from to=$to
       meas tran vb avg v(xq.b) from=$from to=$to
       meas tran vtg avg v(xq.tg) from=$from to=$to
       meas tran vvp avg v(xq.vp) from=$from to=$to
@@ -237,7 +241,14 @@ foreach code 0 1 2 3
         let iliml = abs(i_liml)
         if $trip = 0
           let ih_sum = ion + ioff
+          * a switched unit's drain sits one switch drop below IH when its bit is set
           let vds = v(vdd)[0] - vih
+          if $code = 1 or $code = 3
+            let vds = min(vds, v(vdd)[0] - vd0)
+          end
+          if $code = 2 or $code = 3
+            let vds = min(vds, v(vdd)[0] - vd1)
+          end
           echo "$code $state $&ih_sum $&ip_s $&b_s $&in_s $&a_s $&ioff $&vds $&vb $&vtg $&vvp $&vvn" >> hyst_states.txt
         else
           echo "$code $state $held $&ion $&ioff $&ip_s $&b_s $&in_s $&a_s $&ilimh $&iliml $&vvp $&vvn $&b_o $&a_o $&ip_o $&in_o $&vds_s $&vds_o $&vb $&vtg" >> hyst_trip.txt

@@ -72,6 +72,18 @@ def test_worst_off_device_and_unit_vds(tmp_path):
     assert figure(lines, "hysdac_ua") == pytest.approx(20.0)
 
 
+def test_least_pmos_overdrive_in_either_state(tmp_path):
+    supply = read_supply(write(tmp_path, SUPPLY))
+    sweep = {code: 0.05 * (code + 1) for code in range(4)}
+    for name in ("qlow", "qhigh"):
+        states = table(10e-6, 10e-6, 1e-7, 2)
+        for row in states[3]:
+            if row["state"] == name:
+                row["b0_v"] = 0.035
+        lines, _ = figures(sweep, states, supply, trips())
+        assert figure(lines, "b0_min_v") == pytest.approx(0.035, abs=1e-4)
+
+
 def test_equation_from_the_trip_points(tmp_path):
     supply = read_supply(write(tmp_path, SUPPLY))
     sweep = {code: 0.1 for code in range(4)}
