@@ -14,6 +14,10 @@ SLOPE_CURRENTS = (0.1e-6, 0.5e-6, 1.0e-6, 1.5e-6, 1.9e-6)
 MID_SCALE_SLOPE = 3  # 1 uA, where the transistor run is taken
 NOISE_BAND = (1.0, 10e3)
 SETTLED_PERIODS = 6
+# A delay may be negative where the ramp pulls a threshold ahead through the input
+# devices' capacitance (about 30 uV at tt on the slowest ramp). An advance, slope
+# times delay, beyond this is taken as a failed run.
+ADVANCE_LIMIT = 0.5e-3
 
 PARAMETER_FILE = "model_params.txt"
 NOISE_FILE = "model_noise.txt"
@@ -130,8 +134,9 @@ def parameters(folder):
         if not math.isclose(slope, current / INTEGRATING_CAPACITANCE, rel_tol=1e-4):
             raise MeasureError(f"slope_{index} is {slope:.6g} V/s, not {current:.2g} A into 4.2 pF")
         rise, fall = values[f"rise_{index}"], values[f"fall_{index}"]
-        if rise <= 0 or fall <= 0:
-            raise MeasureError(f"a delay at slope {slope:.6g} V/s is not positive")
+        if min(rise, fall) * slope < -ADVANCE_LIMIT:
+            raise MeasureError(f"a delay at slope {slope:.6g} V/s puts the threshold more than "
+                               f"{ADVANCE_LIMIT * 1e3:.1f} mV ahead of the static one")
         slopes.append(slope)
         rises.append(rise)
         falls.append(fall)

@@ -81,41 +81,52 @@ set up_sweep = "$&up_sweep"
 set down_sweep = "$&down_sweep"
 
 * STATIC THRESHOLDS
-* Each threshold is approached at 0.3 mV/us from 2 mV short of the triangle's, which
+* Each threshold is approached at 0.3 mV/us from 5 mV short of the triangle's, which
 * reads it within about 10 uV of the DC fold. At tt, 1 mV/us reads 25 uV above
-* 0.3 mV/us and 30 mV/us reads 0.44 mV above. A DC sweep cannot be used: every point
-* falls back to gmin stepping, lands on either branch and takes 0.15 s.
-* Q is first set by a level beyond the other threshold.
+* 0.3 mV/us and 30 mV/us reads 0.44 mV above. At ss the fall regenerates for some
+* 80 ns on a slow ramp, so the triangle's lower threshold lies about 2 mV beyond the
+* static one. A DC sweep cannot be used: every point falls back to gmin stepping,
+* lands on either branch and takes 0.15 s.
+* Q is first set by a level beyond the other threshold, and INP moves from there at
+* the triangle's 30 mV/us, since a faster move would shift the threshold it nears.
 foreach rising 1 0
   if $rising = 1
-    let start = $up_sweep - 2m
+    let start = $up_sweep - 5m
     let beyond = $down_sweep - 0.05
-    let finish = start + 3m
+    let finish = start + 6m
   else
-    let start = $down_sweep + 2m
+    let start = $down_sweep + 5m
     let beyond = $up_sweep + 0.05
-    let finish = start - 3m
+    let finish = start - 6m
   end
+  let moved = abs(start - beyond)/30e3
+  let held = moved + 0.5u
+  let ramped = held + 20u
+  let after = ramped + 1u
   set start = "$&start"
   set beyond = "$&beyond"
   set finish = "$&finish"
+  set moved = "$&moved"
+  set held = "$&held"
+  set ramped = "$&ramped"
+  set after = "$&after"
   alterparam v0 = $beyond
-  alterparam t1 = 0.5u
+  alterparam t1 = $moved
   alterparam v1 = $start
-  alterparam t2 = 1u
+  alterparam t2 = $held
   alterparam v2 = $start
-  alterparam t3 = 11u
+  alterparam t3 = $ramped
   alterparam v3 = $finish
-  alterparam t4 = 12u
+  alterparam t4 = $after
   alterparam v4 = $finish
   reset
-  tran 1n 11u 0 10n
+  tran 1n $ramped 0 10n
   let level = 0
   if $rising = 1
-    meas tran level find v(vins) when v(q)=$half rise=1 td=1u
+    meas tran level find v(vins) when v(q)=$half rise=1 td=$moved
     set up_static = "$&level"
   else
-    meas tran level find v(vins) when v(q)=$half fall=1 td=1u
+    meas tran level find v(vins) when v(q)=$half fall=1 td=$moved
     set down_static = "$&level"
   end
   if level = 0

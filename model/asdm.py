@@ -10,6 +10,7 @@ FULL_SCALE = 2e-6  # input range, A
 SCALAR_KEYS = ("c_int_f", "c_pd_f", "v_hyst_v", "i_fb_a", "q_switch_c", "ota_gain", "ota_ugf_hz",
                "noise_rms_a", "out_lag_rise_s", "out_lag_fall_s")
 LIST_KEYS = ("delay_slope_v_per_s", "delay_rise_s", "delay_fall_s")
+ADVANCE_LIMIT = 0.5e-3  # most that a negative delay may pull a threshold ahead, slope times delay, V
 POSITIVE_KEYS = ("c_int_f", "c_pd_f", "v_hyst_v", "i_fb_a", "ota_gain", "ota_ugf_hz", "noise_rms_a",
                  "delay_slope_v_per_s")
 
@@ -92,10 +93,12 @@ def read_parameters(path, noise_path=None):
     for name in POSITIVE_KEYS:
         if min(values[name]) <= 0:
             raise ParameterError(f"{path}: {name} must be positive")
-    if min(values["delay_rise_s"] + values["delay_fall_s"]) < 0:
-        raise ParameterError(f"{path}: delays must not be negative")
     if np.any(np.diff(values["delay_slope_v_per_s"]) <= 0):
         raise ParameterError(f"{path}: delay_slope_v_per_s must rise")
+    slopes = np.array(values["delay_slope_v_per_s"])
+    advance = -slopes * np.minimum(values["delay_rise_s"], values["delay_fall_s"])
+    if np.any(advance > ADVANCE_LIMIT):
+        raise ParameterError(f"{path}: a delay puts a threshold more than {ADVANCE_LIMIT * 1e3:.1f} mV ahead")
 
     scalar = {name: values[name][0] for name in SCALAR_KEYS}
     parameters = Parameters(
@@ -210,6 +213,8 @@ def run(parameters, source, duration):
         current = source.current(crossing)
         slope = (p.i_fb - current) / c if feedback else current / c
         switch = crossing + p.delay(not feedback, slope) + lag
+        if switch <= start:
+            raise ValueError(f"the loop turns at {switch:.6g} s, before its ramp began at {start:.6g} s")
         if switch > duration:
             break
 

@@ -54,6 +54,15 @@ def test_delay_stretches_the_period():
     assert duty == pytest.approx(0.5, abs=1e-6)
 
 
+def test_negative_delay_shortens_the_period():
+    # A ramp that pulls the threshold ahead acts as a negative delay: T = 2 (Vh - 2 s |td|)/s.
+    delay = -2e-9
+    slope = 1e-6 / C
+    frequency, duty = steady(ideal(delay_rise=(delay,), delay_fall=(delay,)), 1e-6)
+    assert 1 / frequency == pytest.approx(2 * (VH + 2 * slope * delay) / slope, rel=0.002)
+    assert duty == pytest.approx(0.5, abs=1e-6)
+
+
 def test_lag_acts_as_delay():
     ugf = 10e6
     lagged = steady(ideal(ota_ugf=ugf), 1e-6)[0]
@@ -174,6 +183,11 @@ def write(tmp_path, text, name="model_params.txt"):
     return str(path)
 
 
+def test_small_negative_delay_is_read(tmp_path):
+    parameters = read_parameters(write(tmp_path, GOOD.replace("delay_fall_s = 6e-9", "delay_fall_s = -2e-9")))
+    assert parameters.delay_fall == (-2e-9, 5e-9, 4e-9)
+
+
 def test_good_file(tmp_path):
     parameters = read_parameters(write(tmp_path, GOOD))
     assert parameters.c_int == 4.2e-12 and parameters.ota_ugf == 15e6
@@ -190,6 +204,7 @@ def test_good_file(tmp_path):
     GOOD.replace("ota_gain = 1e4", "ota_gain = -1e4"),
     GOOD.replace("delay_rise_s = 5e-9 4e-9 3e-9", "delay_rise_s = 5e-9 4e-9"),
     GOOD.replace("delay_slope_v_per_s = 1e4 1e5 1e6", "delay_slope_v_per_s = 1e6 1e5 1e4"),
+    GOOD.replace("delay_fall_s = 6e-9 5e-9 4e-9", "delay_fall_s = 6e-9 5e-9 -1e-9"),
     GOOD.replace("c_int_f = 4.2e-12", "c_int_f = 4.2e-12 1e-12"),
     GOOD + "c_pd_f = 2e-12\n",
     "",

@@ -126,6 +126,13 @@ def test_delay_rows_follow_the_slopes_in_any_order(tmp_path):
     assert values["delay_fall_s"] == pytest.approx(FALLS)
 
 
+def test_small_advance_is_kept_as_a_negative_delay(tmp_path):
+    # -1.2 ns on the slowest ramp is a threshold 29 uV ahead of the static one
+    write_run(tmp_path, **{"model_quantizer.txt": QUANTIZER.replace("fall_1 7e-09", "fall_1 -1.2e-09")})
+    values = parameters(str(tmp_path))[0]
+    assert dict(values)["delay_fall_s"][0] == pytest.approx(-1.2e-9)
+
+
 def test_carrier_and_duty_of_high_and_low_duty(tmp_path):
     for duty in (0.3, 0.7):
         np.savetxt(tmp_path / "wave.txt", square_wave(0.8e-6, duty, 9))
