@@ -800,3 +800,95 @@ clean in Magic's full rules and the kit's KLayout deck and matches in netgen.
 15). The row now compares IH(c) with (N0 + c)/N0 IH(00), and N0 is the n0
 parameter of ``benches/hysdac_weights.sp``, which tests/test_hysdac.py checks
 against the block and its layout script.
+
+IH wiring
+~~~~~~~~~
+
+The first drawing of the new hysdac put about 24 fF of wiring on IH, half of it
+to BR. IH's m2 track ran the whole unit row in channel row 0, just under the gate
+contacts and across every unit's BR gate line, and D0 ran beside BR in row 3. At
+ff_1v70_85C the quantizer delay was 5.25 ns with hysdac extracted, against 4.84
+ns with hysdac as a schematic.
+
+The units are now drawn in two rows of eleven, one over the other. Each row is
+mirrored about its middle and has a dummy at each end.
+
+- The lower row hangs from y = 0 like the other pfets. It holds every unit whose
+  drain is not IH, with XM19A in the middle, the four diode fingers beside it and
+  XM20A and XM21A opposite each other, and four base units at its ends. Its
+  sources drop beside the gate contacts to a VDD track in the channel, so nothing
+  crosses the space above the row.
+- The upper row holds the other eleven base units and is hung upside down, with
+  its gate contacts, its own BR track and the VDD rail above it. That BR track
+  meets the channel's BR row beyond the right-hand dummies.
+- IH runs on a 0.14 um m2 track between the rows, and each IH drain reaches it
+  through one short line. D0 has a second such track from the switch section to
+  XM19A. The D0 track is 0.5 um above the lower row, IH is 0.5 um above D0, and
+  the upper row begins 0.5 um above IH. At code 01 D0 follows IH through the
+  switch, and it no longer runs beside BR.
+- A unit's drain keeps its contacts and metal only over the 0.6 um at the
+  track's end, which removes most of the drain metal beside the gate. Sources
+  keep their full contacts. Every unit and dummy uses the same cell.
+- The units stand 2.9 um apart instead of 3.24 um, as close as the side lines of
+  neighbouring columns allow.
+
+The capacitances are the Cw lines of the netlist extracted by ``signoff run
+signoff/hysdac.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring capacitance
+     - First drawing
+     - Two rows
+   * - IH to BR
+     - 12.04 fF
+     - 1.97 fF
+   * - IH to VDD
+     - 8.29 fF
+     - 4.60 fF
+   * - IH to VSS
+     - 1.50 fF
+     - 0.11 fF
+   * - IH to D0
+     - 0.29 fF
+     - 2.19 fF
+   * - IH to D1, GHI, HYS0B, HYS1B, HYS0 and HYS1
+     - 1.58 fF
+     - 0.45 fF
+   * - IH, total
+     - 23.70 fF
+     - 9.32 fF
+   * - D0, total (to BR)
+     - 12.16 fF (5.15 fF)
+     - 4.85 fF (0.36 fF)
+
+Most of what IH keeps to VDD is the fringe of its 40 um track to the n-well. The
+coupling to D0 costs nothing at code 01, where D0 follows IH. At codes 00 and 10
+D0 sits near VSS, and its 2.2 fF loads IH like any other grounded wiring.
+
+The delays come from scratch runs of the qdelay bench on a copy of the worktree
+with each layout, with schmitt and steer extracted as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First drawing
+     - Two rows
+   * - ``signoff sim crossings/crossings.toml qdelay --corner ff_1v70_85C``
+     - 5.254 ns (rise), fall 4.02 ns
+     - 4.931 ns (rise), fall 4.18 ns
+   * - ``signoff sim signoff/asdm.toml qdelay --corner ff_1v90_85C``
+     - 4.376 ns (rise), fall 3.19 ns
+     - 4.099 ns (rise), fall 3.31 ns
+
+The crossing corner now meets the 5 ns limit, but it stays 0.43 ns short of the
+4.5 ns aim. With hysdac as a schematic the delay there is 4.84 ns, so the rest
+has to come from the trigger.
+
+The block is 64.0 by 14.7 um (938 um2, against 1196 um2), and its wiring
+totals 147.4 fF against 167.8 fF. ``signoff run signoff/hysdac.toml`` ends
+SIGNOFF PASS, clean in Magic and the kit's KLayout deck and matched in netgen.
+The weight row reads 0.79% worst over 30 samples at each of the three corners
+(ss_1v70_m20C, sample 7).

@@ -44,6 +44,25 @@ foreach {key kind gatetype part side} $devices {
     set half($key) [expr {max($xc - $bx0, $bx1 - $xc, $xc - $cx0 + 0.4, $cx1 - $xc + 0.4)}]
 }
 
+# UNIT DRAIN CONTACTS
+# A unit's drain keeps its contacts only over the top 0.6 um, so an IH drain
+# rises to its track with little metal beside the gate. The drain carries about
+# 1 uA, so the spreading resistance in the diffusion is of no consequence. A
+# column that routes its drain down draws metal 1 over the whole pad again.
+load hysdac_punit -silent
+lassign [dict get $dev(punit) drain] x0 y0 x1 y1
+set ycut [expr {$y1 - 0.6}]
+box values [um $x0] [um [expr {$y0 - 0.13}]] [um $x1] [um [expr {$ycut + 0.1}]]
+erase mcon
+erase pdiffc
+box values [um $x0] [um $y0] [um $x1] [um [expr {$ycut + 0.1}]]
+paint pdiff
+box values [um [expr {$x0 - 0.05}]] [um [expr {$y0 - 0.13}]] [um [expr {$x1 + 0.02}]] [um $ycut]
+erase m1
+erase li
+box values [um $x0] [um $ycut] [um $x1] [um $y1]
+paint m1
+
 # RESISTOR CELL
 # Four parallel bars, joined in series at their heads in the top cell. The probes
 # find each bar's centre and the y range of its upper head.
@@ -61,19 +80,31 @@ load hysdac -silent
 
 # FLOORPLAN
 # Pfets hang from y = 0 with their gate contacts below; nfets stand on ntop with
-# theirs above. Every net of the channel between them has one m2 row.
+# theirs above. Every net of the channel between them has one m2 row. The units
+# form two rows: the lower one hangs from y = 0 like the other pfets, with its
+# sources dropped to a VDD track in the channel, and the upper one is hung upside
+# down from yupper with its gate contacts on top. IH and D0 run between the rows
+# on narrow tracks of their own, well away from BR, and the drains reach them at
+# their contact end.
 set ntop -3.7
+set trackgap 0.5     ;# from a unit row's end to the nearest track between the rows
+set trackpitch 0.5   ;# from the D0 track to the IH track
 set row {
-    PS 0 VPR 0 IH 0
+    PS 0 VPR 0 VDD 0
     GHI 1
     BR 2
-    TGR 3 D0 3
+    TGR 3
     D1 4
     NH 5 VNR 5 HYS0 5 HYS1 5 HYS0B 5 HYS1B 5
     GLO 6
 }
 set untapped {HYS0 HYS1}   ;# one gate each, labelled on its m1 line
-proc rowy {net} {expr {-0.6 - 0.4 * [dict get $::row $net]}}
+set overhead {D0 IH}        ;# nets on tracks between the unit rows, from below
+set channelvdd {punit}      ;# pfets whose sources drop to a VDD track in the channel
+proc rowy {net} {
+    if {$net in $::overhead} {return [dict get $::overheady $net]}
+    expr {-0.6 - 0.4 * [dict get $::row $net]}
+}
 
 set ptop 0
 foreach key [array names dev p*] {
@@ -87,7 +118,17 @@ foreach key [array names dev n*] {
     lassign [dict get $dev($key) source] sx0 sy0 sx1 sy1
     set nbottom [expr {min($nbottom, $sy0 - $gy1)}]
 }
-set rail(VDD) [expr {$ptop + 0.6}]
+lassign [dict get $dev(punit) gate] gx0 gy0 gx1 gy1
+set overheady {}
+set y [expr {$gy1 - $gy0}]
+foreach net $overhead {
+    set y [expr {$y + ($net eq [lindex $overhead 0] ? $trackgap : $trackpitch)}]
+    dict set overheady $net $y
+}
+set yoverhead [dict get $overheady IH]
+set yupper [expr {$yoverhead + $trackgap + $gy1 - $gy0}]
+set ybrupper [expr {$yupper + 0.6}]
+set rail(VDD) [expr {max($ptop + 0.6, $yupper + 1.2)}]
 set rail(VSS) [expr {$ntop + $nbottom - 0.6}]
 
 # ROUTING HELPERS
@@ -97,16 +138,35 @@ proc line {x0 y0 x1 y1} {
     rect m1 [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
 }
 
+# Via1 with the metal ends that a narrow line or track needs
+proc via1pad {x y} {
+    via1 $x $y
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
 proc tap {net x} {
-    global vias untapped
+    global vias untapped overhead
     if {$net in $untapped} return
-    via1 $x [rowy $net]
+    if {$net in $overhead} {
+        via1pad $x [rowy $net]
+    } else {
+        via1 $x [rowy $net]
+    }
     dict lappend vias $net $x
 }
 
-# Pad joined to a vertical line whose x range is given
-proc stub {pad lx0 lx1} {
+# Pad joined at its channel end to a vertical line whose x range is given
+# The join covers only the end of the pad, to keep the line away from the rest of
+# the pad's neighbours.
+proc stub {pad lx0 lx1 end} {
     lassign $pad x0 y0 x1 y1
+    rect m1 $x0 $y0 $x1 $y1
+    if {$end eq "bottom"} {
+        set y1 [expr {$y0 + 0.3}]
+    } else {
+        set y0 [expr {$y1 - 0.3}]
+    }
     rect m1 [expr {min($x0, $lx0)}] $y0 [expr {max($x1, $lx1)}] $y1
 }
 
@@ -115,7 +175,7 @@ proc stub {pad lx0 lx1} {
 # beside the gate contacts at minimum spacing and down (pfet) or up (nfet) to its
 # row; a pfet and an nfet on the same net share one line.
 proc column {x pkey pnets nkey nnets {flip ""}} {
-    global ntop rail
+    global ntop rail overhead channelvdd
     set parts {}
     if {$pkey ne ""} {lappend parts p [place $pkey $x 0 $flip] $pnets}
     if {$nkey ne ""} {lappend parts n [place $nkey $x $ntop $flip] $nnets}
@@ -136,8 +196,15 @@ proc column {x pkey pnets nkey nnets {flip ""}} {
         foreach terminal {drain source} net [list [lindex $nets 0] [lindex $nets 2]] {
             set pad [dict get $pads $terminal]
             lassign $pad x0 y0 x1 y1
-            if {$net eq "VDD"} {
+            if {$net eq "VDD" && $pkey ni $channelvdd} {
                 rect m1 $x0 $y0 $x1 $rail(VDD)
+                continue
+            }
+            set shared [expr {$nkey ne "" && $net in [list [lindex $nnets 0] [lindex $nnets 2]]}]
+            if {$type eq "p" && $net in $overhead && !$shared} {
+                set px [expr {($x0 + $x1) / 2.0}]
+                rect m1 [expr {$px - 0.07}] [expr {$y1 - 0.2}] [expr {$px + 0.07}] [rowy $net]
+                tap $net $px
                 continue
             }
             if {$net eq "VSS"} {
@@ -154,18 +221,20 @@ proc column {x pkey pnets nkey nnets {flip ""}} {
         set found [dict get $ends $where]
         if {[llength $found] == 6 && [lindex $found 1] eq [lindex $found 4]} {
             lassign $found - net ppad - - npad
-            stub $ppad $lx0 $lx1
-            stub $npad $lx0 $lx1
-            line $lx0 [lindex $npad 1] $lx1 [lindex $ppad 3]
+            stub $ppad $lx0 $lx1 bottom
+            stub $npad $lx0 $lx1 top
+            set ytop [expr {$net in $overhead ? [rowy $net] : [lindex $ppad 1] + 0.3}]
+            line $lx0 [expr {[lindex $npad 3] - 0.3}] $lx1 $ytop
             tap $net $lx
             continue
         }
         foreach {type net pad} $found {
-            stub $pad $lx0 $lx1
             if {$type eq "p"} {
-                line $lx0 [lindex $pad 3] $lx1 [expr {[rowy $net] - 0.18}]
+                stub $pad $lx0 $lx1 bottom
+                line $lx0 [expr {[lindex $pad 1] + 0.3}] $lx1 [expr {[rowy $net] - 0.18}]
             } else {
-                line $lx0 [lindex $pad 1] $lx1 [expr {[rowy $net] + 0.18}]
+                stub $pad $lx0 $lx1 top
+                line $lx0 [expr {[lindex $pad 3] - 0.3}] $lx1 [expr {[rowy $net] + 0.18}]
             }
             tap $net $lx
         }
@@ -193,14 +262,73 @@ proc column {x pkey pnets nkey nnets {flip ""}} {
     }
 }
 
-# Pfet tied to VDD on all three terminals
+# Pfet of the lower unit row tied to VDD on all three terminals
 proc dummy {x key {flip ""}} {
-    global rail
     set pads [place $key $x 0 $flip]
     lassign [dict get $pads contact] cx0 cy0 cx1 cy1
     lassign [dict get $pads drain] dx0 dy0 dx1 dy1
     lassign [dict get $pads source] sx0 sy0 sx1 sy1
-    rect m1 [expr {min($dx0, $sx0)}] $cy0 [expr {max($dx1, $sx1)}] $rail(VDD)
+    rect m1 [expr {min($dx0, $sx0)}] $cy0 [expr {max($dx1, $sx1)}] [expr {max($dy1, $sy1)}]
+    line [expr {$x - 0.13}] $cy0 [expr {$x + 0.13}] [expr {[rowy VDD] - 0.18}]
+    tap VDD $x
+    return $pads
+}
+
+# Unit of the upper row, hung upside down with its gate's upper edge at yupper
+proc placeupper {x flip} {
+    global dev cellname yupper
+    lassign [dict get $dev(punit) gate] gx0 gy0 gx1 gy1
+    set rx [expr {($gx0 + $gx1) / 2.0}]
+    set sign [expr {$flip eq "h" ? -1 : 1}]
+    getcell $cellname(punit) [expr {$flip eq "h" ? "180" : "v"}] child [um $rx] [um $gy0] parent [um $x] [um $yupper]
+    set pads {}
+    dict for {name box} $dev(punit) {
+        lassign $box x0 y0 x1 y1
+        set ax0 [expr {$x + $sign * ($x0 - $rx)}]
+        set ax1 [expr {$x + $sign * ($x1 - $rx)}]
+        if {$ax0 > $ax1} {lassign [list $ax0 $ax1] ax1 ax0}
+        dict set pads $name [list $ax0 [expr {$yupper - ($y1 - $gy0)}] $ax1 [expr {$yupper - ($y0 - $gy0)}]]
+    }
+    return $pads
+}
+
+# Upper unit with its drain on IH, its gate on the upper BR track and its source
+# beside the gate contact up to the rail
+proc upper {x nets flip} {
+    global rail yoverhead ybrupper brupper
+    set drain [lindex $nets 0]
+    set pads [placeupper $x $flip]
+    lassign [dict get $pads contact] cx0 cy0 cx1 cy1
+
+    lassign [dict get $pads drain] x0 y0 x1 y1
+    set px [expr {($x0 + $x1) / 2.0}]
+    rect m1 [expr {$px - 0.07}] $yoverhead [expr {$px + 0.07}] [expr {$y0 + 0.2}]
+    tap $drain $px
+
+    lassign [dict get $pads source] x0 y0 x1 y1
+    if {($x0 + $x1) / 2.0 < $x} {
+        set lx0 [expr {$cx0 - 0.4}]
+        set lx1 [expr {$cx0 - 0.14}]
+    } else {
+        set lx0 [expr {$cx1 + 0.14}]
+        set lx1 [expr {$cx1 + 0.4}]
+    }
+    stub [dict get $pads source] $lx0 $lx1 top
+    line $lx0 [expr {$y1 - 0.3}] $lx1 $rail(VDD)
+
+    line [expr {$x - 0.13}] $cy1 [expr {$x + 0.13}] [expr {$ybrupper + 0.18}]
+    via1 $x $ybrupper
+    lappend brupper $x
+}
+
+# Upper unit tied to VDD on all three terminals
+proc upperdummy {x flip} {
+    global rail
+    set pads [placeupper $x $flip]
+    lassign [dict get $pads drain] dx0 dy0 dx1 dy1
+    lassign [dict get $pads source] sx0 sy0 sx1 sy1
+    rect m1 [expr {min($dx0, $sx0)}] [expr {min($dy0, $sy0)}] [expr {max($dx1, $sx1)}] $rail(VDD)
+    return $pads
 }
 
 proc pin {net x0 y0 x1 y1} {
@@ -210,8 +338,9 @@ proc pin {net x0 y0 x1 y1} {
 
 # COLUMNS
 # Each entry: pfet, its {drain gate source} or DUMMY for one tied to VDD, nfet, its nets, flip.
-# The unit row is mirrored about its middle, with the diode fingers and XM19A near it
-# and the two HYS1 units opposite each other.
+# Both unit rows are mirrored about their middle, with dummies at their ends. The
+# lower row holds every unit whose drain is not IH: XM19A in the middle, the diode
+# fingers beside it and the two HYS1 units opposite each other.
 set sections {
     string {
         {pstring {PS PS VDD}     nstring {PS NH VSS}   ""}
@@ -232,31 +361,41 @@ set sections {
         {punit DUMMY "" {} ""}
         {punit {IH BR VDD} "" {} ""}
         {punit {IH BR VDD} "" {} ""}
-        {punit {IH BR VDD} "" {} ""}
-        {punit {IH BR VDD} "" {} ""}
-        {punit {IH BR VDD} "" {} ""}
         {punit {D1 BR VDD} "" {} ""}
-        {punit {IH BR VDD} "" {} ""}
-        {punit {IH BR VDD} "" {} ""}
         {punit {BR BR VDD} "" {} ""}
         {punit {BR BR VDD} "" {} ""}
         {punit {D0 BR VDD} "" {} ""}
-        {punit {IH BR VDD} "" {} h}
         {punit {BR BR VDD} "" {} h}
         {punit {BR BR VDD} "" {} h}
-        {punit {IH BR VDD} "" {} h}
-        {punit {IH BR VDD} "" {} h}
         {punit {D1 BR VDD} "" {} h}
-        {punit {IH BR VDD} "" {} h}
-        {punit {IH BR VDD} "" {} h}
-        {punit {IH BR VDD} "" {} h}
         {punit {IH BR VDD} "" {} h}
         {punit {IH BR VDD} "" {} h}
         {punit DUMMY "" {} h}
     }
 }
 
+# The upper row stands over the lower one, column for column.
+set upperrow {
+    {punit DUMMY "" {} ""}
+    {punit {IH BR VDD} "" {} ""}
+    {punit {IH BR VDD} "" {} ""}
+    {punit {IH BR VDD} "" {} ""}
+    {punit {IH BR VDD} "" {} ""}
+    {punit {IH BR VDD} "" {} ""}
+    {punit {IH BR VDD} "" {} ""}
+    {punit {IH BR VDD} "" {} h}
+    {punit {IH BR VDD} "" {} h}
+    {punit {IH BR VDD} "" {} h}
+    {punit {IH BR VDD} "" {} h}
+    {punit {IH BR VDD} "" {} h}
+    {punit DUMMY "" {} h}
+}
+
 set gap 0.3
+
+# Units sit as close as the side lines of neighbouring columns allow.
+lassign [dict get $dev(punit) contact] cx0 cy0 cx1 cy1
+set half(punit) [expr {($cx1 - $cx0) / 2.0 + 0.4 + 0.14 / 2.0 - $gap / 2.0}]
 set sectiongap 1.0
 set xright 0.0
 set xcolumn {}
@@ -270,7 +409,7 @@ foreach {section entries} $sections {
         if {$nkey ne ""} {set width [expr {max($width, $half($nkey))}]}
         set x [expr {$xright + $gap + $width}]
         if {$pnets eq "DUMMY"} {
-            dummy $x $pkey $flip
+            set lastdummy [dummy $x $pkey $flip]
         } else {
             column $x $pkey $pnets $nkey $nnets $flip
         }
@@ -281,12 +420,41 @@ foreach {section entries} $sections {
 }
 set xend [expr {$xright - $sectiongap + $gap}]
 
+set brupper {}
+foreach entry $upperrow x [dict get $xcolumn units] {
+    lassign $entry pkey pnets nkey nnets flip
+    if {$pnets eq "DUMMY"} {
+        set lastupper [upperdummy $x $flip]
+    } else {
+        upper $x $pnets $flip
+    }
+}
+
+# BR LINK
+# The upper BR track meets the channel's BR row beyond the end of the rows.
+set xlink [expr {$xend + 0.6}]
+line [expr {$xlink - 0.13}] [expr {[rowy BR] - 0.18}] [expr {$xlink + 0.13}] [expr {$ybrupper + 0.18}]
+tap BR $xlink
+via1 $xlink $ybrupper
+lappend brupper $xlink
+
 # TRACKS
+# The VDD track also takes row 1, which is free under the units.
+set trackspan {D0 {-0.07 0.07} IH {-0.07 0.07} VDD {-0.53 0.13}}
 dict for {net places} $vias {
     set places [lsort -real $places]
     set y [rowy $net]
-    rect m2 [expr {[lindex $places 0] - 0.18}] [expr {$y - 0.13}] [expr {[lindex $places end] + 0.18}] [expr {$y + 0.13}]
+    lassign [expr {[dict exists $trackspan $net] ? [dict get $trackspan $net] : {-0.13 0.13}}] below above
+    rect m2 [expr {[lindex $places 0] - 0.18}] [expr {$y + $below}] [expr {[lindex $places end] + 0.18}] [expr {$y + $above}]
 }
+
+set brupper [lsort -real $brupper]
+rect m2 [expr {[lindex $brupper 0] - 0.18}] [expr {$ybrupper - 0.13}] [expr {[lindex $brupper end] + 0.18}] [expr {$ybrupper + 0.13}]
+
+# The channel's VDD track meets the rail through the last dummies, beyond the end
+# of the IH track.
+lassign [dict get $lastdummy drain] x0 y0 x1 y1
+rect m1 $x0 $y0 $x1 [lindex [dict get $lastupper drain] 1]
 
 # RAILS AND TAPS
 set xfirst [expr {[lindex [dict get $xcolumn string] 0] - $half(pstring)}]
@@ -305,8 +473,8 @@ rect nwell [expr {$xfirst - 0.2}] -0.6 [expr {$xend + 0.2}] [expr {$rail(VDD) + 
 # RESISTOR STRING
 # A quarter turn takes a point (x, y) of the string's cell to (X - y, Y + x), so the
 # bars lie along x, the top bar first, with their upper heads on the left. The
-# string fills the space under the unit row, where the channel holds rows 0 to 4
-# only, and its left heads reach into the gap before the units.
+# string fills the space under the lower unit row, where the channel holds rows 0
+# to 4 only, and its left heads reach into the gap before the units.
 set xunits [expr {[lindex [dict get $xcolumn units] 0] - $half(punit)}]
 set xghi [expr {$xunits - $sectiongap / 2.0}]
 set xglo [expr {$xghi + 0.6}]
@@ -349,7 +517,8 @@ lassign [dict get $xcolumn switches] xw1 - xw3 -
 linepin NH $xs1 0
 linepin HYS0 $xw1 0
 linepin HYS1 $xw3 0
-linepin IH [lindex [lsort -real [dict get $vias IH]] 0] 1
+set xih [lindex [lsort -real [dict get $vias IH]] 0]
+pin IH [expr {$xih - 0.05}] [expr {$yoverhead - 0.5}] [expr {$xih + 0.05}] [expr {$yoverhead - 0.3}]
 
 # OUTPUT
 file mkdir build/gds
