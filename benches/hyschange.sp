@@ -12,11 +12,12 @@ XPD 0 pd sky130_fd_pr__diode_pw2nd_05v5 area={cpd/0.95f} perim={4*sqrt(cpd/0.95f
 IPD pd 0 {iin}
 
 * HYSTERESIS CODE: 01, 00, 11, 00, 10, 01
-* Segments of about 8, 5, 15, 5, 11 and 8 us, each a few carrier periods at its code.
+* Segments of about 8, 5, 15, 7, 11 and 8 us, each a few carrier periods at its code.
 * 00 to 11 and 11 to 00 are the largest steps, and they and 10 to 01 move both pins.
-VHYS1 hys1s 0 pwl(0 0 {tup} 0 {tup+1n} {vdd} 28u {vdd} 28.001u 0 33u 0 33.001u {vdd} 44u {vdd} 44.001u 0)
+* At ss a 5 us second segment at 00 held only two whole periods after the step.
+VHYS1 hys1s 0 pwl(0 0 {tup} 0 {tup+1n} {vdd} 28u {vdd} 28.001u 0 35u 0 35.001u {vdd} 46u {vdd} 46.001u 0)
 RHYS1 hys1s hys1 100
-VHYS0 hys0s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 {tup} 0 {tup+1n} {vdd} 28u {vdd} 28.001u 0 44u 0 44.001u {vdd})
+VHYS0 hys0s 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 {tup} 0 {tup+1n} {vdd} 28u {vdd} 28.001u 0 46u 0 46.001u {vdd})
 RHYS0 hys0s hys0 100
 
 * NORMAL MODE
@@ -56,7 +57,7 @@ else
 end
 reset
 
-tran 0.5n 52u 0 4n
+tran 0.5n 54u 0 4n
 wrdata hyschange.txt v(out) v(hys1) v(hys0)
 let iin_level = @ipd[dc]
 wrdata hyschange_iin.txt iin_level

@@ -20,12 +20,14 @@ set num_threads=1
 save v(out) i(vref)
 
 * RECORD AND STEP
-* About 0.9 nA of leakage at ff_1v90_85C gives a period near 470 us (4.2 pF, 0.1 V),
-* and 1.2 ms holds two whole periods with half a period to spare. OUT's high pulse
-* lasts about 0.2 us, and a 5 ns maximum step times its end to about 1 mV of VINT,
-* so whole periods agree within 0.5%. The step is held there through the idle ramp,
-* where 10 ns let the periods spread by 3%.
-tran 1n 1.2m 0 5n
+* About 1 nA of leakage at ff_1v90_85C gives a period near 420 us (4.2 pF, 0.1 V).
+* The first period starts at the fall 1.3 us into the run, while the bias is still
+* settling, and read 2.4% long, so 1.4 ms holds three whole periods and the post
+* script takes the first two that agree. OUT's high pulse lasts about 0.2 us, and a
+* 5 ns maximum step times its end to about 1 mV of VINT, so whole periods agree
+* within 0.5%. The step is held there through the idle ramp, where 10 ns let the
+* periods spread by 3%.
+tran 1n 1.4m 0 5n
 wrdata zero.txt v(out) i(vref)
 .endc
 .end

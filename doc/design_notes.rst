@@ -463,8 +463,9 @@ code 00 at every corner.
 This is an early edge, not a double edge. In run H1 the step placed
 from -20 to +20 ns around VINT crossing VCM gave no interval shorter than
 197 ns. The rows hold (shortest pulse 131 to 209 ns, longest interval within
-1.01 of the longer settled half-period). The fix, parking the off units' gates
-near BR, is not taken and the find stays in signoff/pending.
+1.01 of the longer settled half-period). Parking the off units' gates near BR
+was not taken. The redesigned hysdac keeps every unit's gate on BR and steers
+the drains instead (see Fixed base of hysteresis units and steered code units).
 
 Hysteresis equation at the trip points
 --------------------------------------
@@ -788,14 +789,15 @@ the top code carries less IH. At ss_1v70_m20C the INN inverter's PMOS keeps only
 35 mV of overdrive at code 11 with Q high, which is the thinnest margin of the
 block.
 
-The drawn block
-~~~~~~~~~~~~~~~
+The first drawing
+~~~~~~~~~~~~~~~~~
 
-The unit row holds 22 fingers and two dummies, mirrored about its middle, with
+The first drawing of this hysdac, since redrawn in two rows (see IH wiring), had
+one unit row. It held 22 fingers and two dummies, mirrored about its middle, with
 the diode fingers and XM19A near the middle and XM20A and XM21A opposite each
-other. The block is 103.5 by 11.6 um (1196 um2, against 767 um2 before). It is
-clean in Magic's full rules and the kit's KLayout deck and matches in netgen.
-``signoff run signoff/hysdac.toml`` ends SIGNOFF PASS, with the weight row at
+other. That block was 103.5 by 11.6 um (1196 um2, against 767 um2 before). It was
+clean in Magic's full rules and the kit's KLayout deck and matched in netgen.
+``signoff run signoff/hysdac.toml`` ended SIGNOFF PASS, with the weight row at
 1.25% worst over 30 samples at each of the three corners (ss_1v70_m20C, sample
 15). The row now compares IH(c) with (N0 + c)/N0 IH(00), and N0 is the n0
 parameter of ``benches/hysdac_weights.sp``, which tests/test_hysdac.py checks
@@ -892,3 +894,300 @@ totals 147.4 fF against 167.8 fF. ``signoff run signoff/hysdac.toml`` ends
 SIGNOFF PASS, clean in Magic and the kit's KLayout deck and matched in netgen.
 The weight row reads 0.79% worst over 30 samples at each of the three corners
 (ss_1v70_m20C, sample 7).
+
+Model bench on the redesigned hysdac
+------------------------------------
+
+With the fixed base of units in hysdac, the model bench stopped at tt and ss.
+At tt the fall delay on the slowest ramp (0.1 uA into 4.2 pF) read -1.2 ns, and
+model_params rejected it as not positive. At ss the search for the static lower
+threshold found no fall of Q at all.
+
+The static search moved INP from its setting level to 2 mV short of the
+triangle's threshold in 0.5 us, at about 380 mV/us. A scratch copy of the
+quantizer deck at ss on the schematic blocks showed Q falling during that move,
+2 mV short of the triangle's threshold, while a 0.3 mV/us approach from 5 mV
+short found the fold 0.25 mV beyond it. A fast move pulls the lower threshold
+ahead, and at ss, with the INN inverter's PMOS at about 1 uA in the Q-high
+state, the pull is larger than the search window. Holding Q high for 1 us or
+20 us before the approach gave the same fold within 1 uV, so no slow node is
+involved.
+
+The deck now moves INP at the triangle's 30 mV/us and approaches each threshold
+from 5 mV short over 6 mV. With the static thresholds found, the fall delays on
+slow ramps are small and negative at tt and ss: the ramp itself pulls the lower
+threshold ahead by up to 0.44 mV at ss (slope 0.12 V/us). The model takes a
+delay as it is measured, negative ones too, since the loop model adds it to the
+crossing of the static threshold. model_params and the model reject a delay
+whose advance, slope times delay, exceeds 0.5 mV, about a third of the kick that
+INP takes at a Q edge, since a failed measure gives an advance of many
+millivolts.
+
+With these changes the model bench gives (scratch run of the model bench at the
+three corners on this tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27C
+     - ss_1v70_m20C
+     - ff_1v90_85C
+   * - Fall delay, 0.1 uA ramp
+     - -1.20 ns
+     - -8.84 ns
+     - 10.47 ns
+   * - Fall delay, 1.9 uA ramp
+     - 2.70 ns
+     - 0.57 ns
+     - 5.86 ns
+   * - Rise delay, 0.1 and 1.9 uA ramps
+     - 14.4, 6.9 ns
+     - 16.6, 7.8 ns
+     - 20.3, 8.6 ns
+   * - SNDR
+     - 72.1 dB
+     - 72.3 dB
+     - 70.0 dB
+   * - Model against transistors, carrier
+     - 0.31%
+     - 0.05%
+     - 0.88%
+
+CI's cost
+---------
+
+The clean-clone CI run of the previous tree took 361 CPU-minutes. Every long
+transient was written ``tran 0.5n T``, which also bounds ngspice's step at
+0.5 ns, so the loop benches paid for half-nanosecond steps through microseconds
+of slow ramps. Each transient deck now states its own bound and the reason:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Now
+   * - main, inl, startup, testfall, hyschange, testmode, model (transistor run),
+       overrange
+     - 0.5 ns bound, trtol 7
+     - 4 ns bound, trtol 1
+   * - testmode
+     - to 30.5 us, code read at 30 us
+     - to 29.5 us, code read at 29.4 us (valid from 29.2 us)
+   * - qdelay, model (triangle)
+     - 5 ns bound by default
+     - 5 ns, written out
+   * - qdelay (step run)
+     - 0.2 ns bound by default
+     - 0.2 ns, written out
+
+With ngspice's default trtol of 7 and a 4 ns bound, the error control stepped
+across the quantizer's trip and the periods scattered by up to 1% at ss. trtol=1
+keeps them at a 0.5 ns run's within the tolerances below at about the same
+cost. Each deck saves only the nodes that its measures, post script or plots read.
+
+Run B1 ran the eight changed benches at the three corners on a scratch copy of
+this tree with the old step settings restored. Run A1 ran them on the same tree
+with the new settings. Both ran with seven to eight runs at a time on eight
+cores. The tolerance stated for each figure is what the new settings must hold
+against the old:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tolerance)
+     - tt_1v80_27C, B1 / A1
+     - ss_1v70_m20C, B1 / A1
+     - ff_1v90_85C, B1 / A1
+   * - main duty error (0.01%)
+     - 0.0580 / 0.0569%
+     - 0.3729 / 0.3744%
+     - 0.0890 / 0.0798%
+   * - main carrier (0.5%)
+     - 0.8564 / 0.8569 MHz
+     - 0.7125 / 0.7128 MHz
+     - 1.2029 / 1.2041 MHz
+   * - main skew (0.02 ns)
+     - -0.065 / -0.063 ns
+     - -0.057 / -0.063 ns
+     - -0.050 / -0.050 ns
+   * - main power (0.1%)
+     - 234.97 / 234.98 uW
+     - 163.88 / 163.89 uW
+     - 319.53 / 319.52 uW
+   * - inl INL (0.005% FS)
+     - 0.0063 / 0.0046%
+     - 0.0049 / 0.0065%
+     - 0.0087 / 0.0072%
+   * - inl offset (0.005% FS)
+     - 0.0022 / 0.0022%
+     - 0.0016 / 0.0015%
+     - 0.0509 / 0.0508%
+   * - inl gain error (0.01%)
+     - 0.0990 / 0.1001%
+     - 0.7329 / 0.7328%
+     - 0.0588 / 0.0618%
+   * - testmode code, 10 samples and the saturated start (no change)
+     - same in all 11 runs
+     - same in all 11 runs
+     - same in all 11 runs
+   * - testmode duty (0.01%)
+     - within 0.0023% over the 33 runs
+     -
+     -
+   * - startup time (0.05 us)
+     - 14.081 / 14.075 us
+     - 14.536 / 14.533 us
+     - 13.546 / 13.545 us
+   * - testfall resettling (0.01 us)
+     - 0.293 / 0.293 us
+     - 0.354 / 0.356 us
+     - 0.204 / 0.203 us
+   * - hyschange stall ratio (0.01)
+     - 1.0012 / 1.0014
+     - 1.0075 / 1.0078
+     - 1.0018 / 1.0025
+   * - hyschange shortest pulse (5%)
+     - 436 / 446 ns
+     - 525 / 544 ns
+     - 391 / 390 ns
+   * - hyschange first interval (0.5 point)
+     - 0.33 / 0.63%
+     - 0.004 / 0.097%
+     - 0.006 / 0.124%
+   * - hyschange duty error (0.01%)
+     - 0.0590 / 0.0588%
+     - 0.3744 / 0.3751%
+     - 0.0896 / 0.0921%
+   * - model, transistor carrier (0.5%)
+     - 0.8564 / 0.8567 MHz
+     - 0.7125 / 0.7128 MHz
+     - 1.2028 / 1.2035 MHz
+   * - model SNDR (0.1 dB)
+     - 72.1 / 72.1 dB
+     - 72.3 / 72.3 dB
+     - 70.0 / 70.0 dB
+   * - qdelay delay (0.02 ns)
+     - 3.268 / 3.268 ns
+     - 3.750 / 3.750 ns
+     - 4.376 / 4.376 ns
+
+Every figure stays inside its tolerance. The shortest pulse after a code step
+moves most, 3.7% at ss, because the step is placed where VINT crosses VCM in the
+deck's first run, and that crossing moves by about 5 ns with the step settings.
+The carriers at 5% and 95% of full scale, which no row judges, moved by up to
+0.58% at ss (inl and testfall), where a run holds only nine periods.
+
+The eight benches took 6,573 s in B1 and 2,736 s in A1, the model bench apart
+(it stopped at tt and ss in both, see Model bench on the redesigned hysdac; its
+later runs took 232 s and 194 s). testmode went from 3,163 to 1,617 s over its
+33 runs, inl from 1,630 to 363 s and startup from 584 to 160 s. The times are
+each run folder's last file against its first, so they include the post
+scripts.
+
+Crossing corners after the hysdac redesign
+------------------------------------------
+
+Run X2 is ``make crossings`` on this tree: the drawn steer, schmitt and the
+two-row hysdac, with main, startup, ratio, hyst, qdelay and loop at the four
+crossings. crossings/crossings.toml now also judges the unit Vds and the
+switching PMOS. Every row holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_1v90_m20C
+     - ff_1v70_85C
+     - ss_1v70_m20C_rclow
+     - ff_1v90_85C_rchigh
+     - Limit
+   * - Duty-cycle error at 1 uA
+     - 0.046%
+     - 0.157%
+     - 0.386%
+     - 0.085%
+     - 2%
+   * - Carrier at mid-scale
+     - 0.725 MHz
+     - 1.244 MHz
+     - 1.344 MHz
+     - 0.684 MHz
+     - 0.5 to 2 MHz
+   * - Edge skew
+     - -0.063 ns
+     - -0.056 ns
+     - -0.030 ns
+     - -0.071 ns
+     - 1 ns
+   * - Start-up
+     - 13.9 us
+     - 14.1 us
+     - 14.0 us
+     - 14.0 us
+     - 20 us
+   * - Replica ratio, no mismatch
+     - 0.001%
+     - 0.001%
+     - -0.002%
+     - 0.002%
+     - +/- 0.5%
+   * - Hysteresis at code 01
+     - 135.7 mV
+     - 95.4 mV
+     - 88.5 mV
+     - 143.2 mV
+     - 80 to 160 mV
+   * - Two states' IH apart
+     - 0.23%
+     - 0.32%
+     - 0.22%
+     - 0.64%
+     - 10%
+   * - Off device against IH
+     - 0.05%
+     - 4.61%
+     - 0.38%
+     - 3.75%
+     - 5%
+   * - Least unit Vds
+     - 0.291 V
+     - 0.288 V
+     - 0.246 V
+     - 0.264 V
+     - 0.2 V
+   * - Least switching PMOS overdrive
+     - 0.173 V
+     - 0.475 V
+     - 0.148 V
+     - 0.521 V
+     - above 0
+   * - Quantizer delay at 10 mV
+     - 3.00 ns
+     - 4.93 ns
+     - 3.95 ns
+     - 4.74 ns
+     - 5 ns
+   * - Phase margin, Cpd 0.5 pF and 5 pF
+     - 91.1, 81.5 deg
+     - 77.8, 77.3 deg
+     - 79.3, 87.1 deg
+     - 89.2, 77.6 deg
+     - 45 deg
+   * - Equation error, worst code (printed)
+     - 12.9%
+     - 13.6%
+     - 16.5%
+     - 7.3%
+     - 25%
+
+The off device at ff_1v70_85C is now under 5% (4.61% against 5.37% in X1),
+since the top code carries less IH. Three aims of the plan are still missed at
+the crossings: the quantizer delay is 4.93 ns at ff_1v70_85C and 4.74 ns at
+ff_1v90_85C_rchigh against 4.5 ns, and the hysteresis at code 01 is 88.5 mV at
+ss_1v70_m20C_rclow and 143.2 mV at ff_1v90_85C_rchigh against 95 to 140 mV.
+The hysteresis follows the poly resistors of hysdac's string and of the limiter
+ladder, which run together. With hysdac as a schematic the delay at
+ff_1v70_85C is 4.84 ns (see IH wiring), so the rest of the 4.5 ns aim has to
+come from the trigger and its wiring. These stay in signoff/pending.

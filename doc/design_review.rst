@@ -277,6 +277,119 @@ requirements. Their numbers follow on from the plan's review.
        the kit's DRC deck and draws the plots.
      - The three layout scripts in layout/ and doc/plots/layout_plots.py.
 
+Third review
+------------
+
+Cases 27 to 31 came from reading run S3 and its CI run as a landing review, and
+cases 32 to 37 from a review of the plan for the trip-point equation, the hysdac
+codes and CI's cost. Runs R2 (the release run of this tree), X2 (the crossings),
+B1 and A1 (the step settings) and CI2 (the clean-clone CI run) are named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 22 22 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 27
+     - Serious
+     - The hysteresis equation took its terms where the trigger rests. With Q
+       low the upper limiter carried 14.1 of the 16.5 uA of IH, and with Q high
+       IH on TG had weakened the PMOS tail, so the square law's premises held in
+       neither state (31% at tt, 84% at ff in run S3).
+     - The states run finds each state's threshold by bisection on the
+       schematic blocks and reads the terms 3 mV short of it, with the limiter's
+       current and VP and VN beside them.
+     - hyst.eq_err_pct at the three corners: @@EQ@@ in R2. The row stays open at
+       ss (signoff/pending).
+   * - 28
+     - Serious
+     - CI took 361 CPU-minutes, which a two-core machine cannot run within two
+       hours. Every long transient bounded its step at 0.5 ns.
+     - Each transient deck states its own bound (4 ns with trtol 1 for the loop
+       benches), saves only what it reads, and testmode stops at 29.5 us.
+     - The before-and-after table of B1 and A1 in the design notes (every figure
+       within its tolerance, every code unchanged) and ``time`` around CI2:
+       @@CPU@@ CPU-minutes and @@WALL@@ minutes.
+   * - 29
+     - Moderate
+     - At ss_1v70_m20C with Q high, codes 10 and 11 turned the INN inverter's
+       PMOS off and left the hysdac units 0.15 and 0.11 V of Vds.
+     - hysdac has a fixed base of N0 = 15 units below one HYS0 unit and two
+       HYS1 units, so code 11 carries 18/16 of code 01's IH.
+     - Rows unit_vds and switching_pmos: @@VDS@@ and @@B0@@ in R2, and
+       at least 0.246 V and 0.148 V at the crossings in X2.
+   * - 30
+     - Moderate
+     - A step up of the code joined units whose gates were parked at VDD to
+       BR, which pulled BR from 0.38 to 1.07 V at ss, so the first interval was
+       0.6 of the settled one.
+     - Every unit's gate stays on BR, and each bit steers its units' drains to
+       IH or to VSS.
+     - Row hys_change_first: @@FIRST@@ in R2.
+   * - 31
+     - Minor
+     - Margins at the crossings were thin: 4.92 ns of quantizer delay and 5.37%
+       in the off device at ff_1v70_85C (run X1).
+     - The redesigned hysdac lowers the top code's IH, and its IH track was
+       redrawn between two unit rows, away from BR (IH to BR 12.0 to 2.0 fF).
+     - X2: off device 4.61%, delay 4.93 ns at ff_1v70_85C. The 4.5 ns and
+       95 to 140 mV aims are still missed at two crossings (signoff/pending).
+   * - 32
+     - Serious
+     - Terms read at the trip need the matching algebra: b0 (s - 1)/(s + R)
+       with b read at the trip reads 17% low at R = 1 and IH/ID = 1.
+     - model/hysteresis.py takes b (s - t)/(R + t) from Eq. 13 and Eq. 15 of
+       the quantizer's paper, with each node's own feedback current and the
+       PMOS in triode where its Vds falls under b.
+     - tests/test_hysteresis.py: 0.172 b0 and 0.121 b0 at R = 1 and 2, 0.207 b
+       at the trip, both orders of the worst state, and a garbled table.
+   * - 33
+     - Serious
+     - hysdac's weight row compared IH(c) with (c + 1) IH(00), which a perfect
+       DAC with a base of N0 units fails.
+     - N0 is the n0 parameter of benches/hysdac_weights.sp, and the row compares
+       IH(c) with (N0 + c)/N0 IH(00).
+     - ``signoff run signoff/hysdac.toml`` (SIGNOFF PASS, 0.79% worst of 30
+       samples a corner) and tests/test_hysdac.py, which checks N0 against the
+       block and its layout script.
+   * - 34
+     - Serious
+     - A base of three units would put the top code where ss already failed;
+       the 0.2 V floor allowed about 1.22 times the default IH.
+     - N0 = 15, the smallest base that kept both the PMOS above threshold and
+       the units above 0.2 V at ss in scratch runs of N0 = 7 and 15.
+     - Rows unit_vds and switching_pmos in R2, and X2.
+   * - 35
+     - Serious
+     - The trip-point operating point could land past the fold, since schmitt's
+       schematic wrote XM1 to XM4 as single devices where the layout draws two
+       fingers each.
+     - Thresholds found by bisection on the states run's own netlist, XM1 to
+       XM4 written as their drawn fingers (LVS still matches), hyst_mv taken
+       from the sweep alone.
+     - hyst at the three corners in R2 and at the four crossings in X2, every
+       state found; tests/test_hyst_post.py.
+   * - 36
+     - Serious
+     - A step bound alone was estimated to leave CI at about 167 CPU-minutes,
+       since testmode's steps follow the clock's edges.
+     - The step settings above, with each bench's cost taken from one whole run
+       of the release configuration (R2).
+     - The per-bench budget in the design notes, and ``time`` around CI2.
+   * - 37
+     - Moderate
+     - The code-step rule failed even a clean step: the interval that spans the
+       step lies between the old and new half-periods.
+     - The hyschange bench judges the first whole interval after the first
+       edge at the new code against the settled interval of its kind.
+     - hyschange.first_err_pct (row hys_change_first) at the three corners, and
+       its known answers in tests/test_modes.py.
+
 Test mode
 ---------
 
