@@ -15,6 +15,11 @@ VREF ref 0 {vdd/2}
 * first slow ramp starts from a real switching instant.
 .ic v(xdut.vint)={0.8*vdd} v(xdut.x)=0.9
 
+* STEP CONTROL
+* trtol=1, as in the main bench: with the default of 7 the error control steps
+* across the quantizer's trip, and successive periods differed by 2.4%.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(out) i(vref)

@@ -117,8 +117,8 @@ Electrical characteristics
 
 Conditions unless stated: code 01, Cpd = 2 pF, 1 uA in, normal mode. Typical is
 tt_1v80_27C; minimum and maximum are over the three corners, with the corner in
-parentheses. Every figure is from run S3 (``signoff run signoff/asdm.toml``,
-named in the README) unless the row names another run.
+parentheses. Every figure is from run R3 (``signoff run signoff/asdm.toml
+--release``, named in the README) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -131,14 +131,14 @@ named in the README) unless the row names another run.
      - Source
    * - Duty-cycle error at 1 uA, abs(duty - Iin/Ifb)
      -
-     - 0.059%
-     - 0.374% (ss)
+     - 0.057%
+     - 0.373% (ss)
      - 1% at tt, 2%
      - E
    * - INL, endpoint fit, seven levels 5% to 95%
      -
-     - 0.0074% FS
-     - 0.0084% FS (ff)
+     - 0.0095% FS
+     - 0.0133% FS (ff)
      - 0.2% FS
      - E
    * - Offset, untrimmed
@@ -149,32 +149,32 @@ named in the README) unless the row names another run.
      - E
    * - Gain error, untrimmed
      -
-     - 0.099%
+     - 0.096%
      - 0.733% (ss)
      - reported
      - E
    * - Carrier at mid-scale
-     - 0.733 MHz (ss)
-     - 0.869 MHz
-     - 1.221 MHz (ff)
+     - 0.707 MHz (ss)
+     - 0.853 MHz
+     - 1.203 MHz (ff)
      - 0.5 to 2 MHz
      - E
    * - Carrier at 5% and 95% of full scale
-     - 0.121 MHz (ss, 95%)
-     - 0.166, 0.162 MHz
-     - 0.236 MHz (ff, 5%)
+     - 0.116 MHz (ss, 95%)
+     - 0.163, 0.159 MHz
+     - 0.233 MHz (ff, 5%)
      -
      - E
    * - Edge skew, OUT against the ramp kinks of VINT
      - -0.070 ns (tt)
      - -0.070 ns
-     - -0.047 ns (ff)
+     - -0.050 ns (ff)
      - 1 ns
      - E
    * - Supply power, VDD and IREF
-     - 161.3 uW (ss)
-     - 230.9 uW
-     - 313.9 uW (ff)
+     - 163.9 uW (ss)
+     - 235.0 uW
+     - 319.5 uW (ff)
      - 250 uW at tt
      - E
    * - SNDR, -1 dBFS 1 kHz sine, 10 kHz band
@@ -185,8 +185,8 @@ named in the README) unless the row names another run.
      - M
    * - Model against transistors, mid-scale carrier
      -
-     - 0.29%
-     - 0.84% (ff)
+     - 0.31%
+     - 0.89% (ff)
      - 10%
      - M against E
    * - Input noise, 1 Hz to 10 kHz, .noise estimate
@@ -196,15 +196,15 @@ named in the README) unless the row names another run.
      - 0.3 nA (stretch)
      - S
    * - Hysteresis at code 01
-     - 98.3 mV (ff)
-     - 125.6 mV
-     - 132.9 mV (ss)
+     - 99.1 mV (ff)
+     - 128.1 mV
+     - 138.8 mV (ss)
      - 80 to 160 mV
      - E
    * - Quantizer delay at 10 mV, worse edge
      -
-     - 3.31 ns
-     - 4.25 ns (ss)
+     - 3.33 ns
+     - 4.10 ns (ff)
      - 5 ns
      - E
    * - Loop phase margin, Cpd 0.5 and 5 pF
@@ -228,19 +228,19 @@ named in the README) unless the row names another run.
    * - Test-mode duty, 10 mismatch samples a corner
      - 49.98% (ss)
      - 49.99 to 50.09%
-     - 50.11% (ss)
+     - 50.10% (ss)
      - 49 to 51%
      - E
    * - Test-mode code, 10 mismatch samples a corner
-     - 11 (ss)
-     - 13 to 16
-     - 22 (ff)
+     - 10 (ss)
+     - 13 to 18
+     - 23 (ff)
      - 8 to 32
      - E
    * - Test-mode code after TEST rises on a saturated loop
      - 12 (ss)
      - 14
-     - 20 (ff)
+     - 19 (ff)
      - 8 to 32
      - E
    * - Replica against IFB/2, 30 samples, mean +/- 3 sigma
@@ -250,33 +250,39 @@ named in the README) unless the row names another run.
      - +/- 0.5%
      - S
    * - Resettling after TEST falls, 1.9 uA
-     - 0.20 us (ff)
-     - 0.29 us
-     - 0.34 us (ss)
+     - 0.21 us (ff)
+     - 0.30 us
+     - 0.36 us (ss)
      - 2 us
      - E
    * - Shortest OUT pulse after a HYS step, 1 uA
-     - 131 ns (ff)
-     - 174 ns
-     - 209 ns (ss)
+     - 390 ns (ff)
+     - 546 ns
+     - 648 ns (ss)
      - 50 ns
      - E
    * - Longest OUT interval after a HYS step, against the longer settled half-period
      -
-     - 1.001
-     - 1.007 (ss)
+     - 1.002
+     - 1.008 (ss)
      - 1.25
+     - E
+   * - First whole OUT interval after a HYS step, against the settled one
+     -
+     - 0.05%
+     - 0.09% (ss)
+     - 10%
      - E
    * - Carrier at zero input from the photodiode's leakage, ff_1v90_85C
      -
      -
-     - 2.42 kHz (leakage 0.97 nA)
+     - @@ZERO@@
      - at least 1.7 kHz
      - E
    * - Quantizer and hysdac current, inputs at VCM
-     - 19.2, 17.5 uA (ss)
-     - 36.6, 27.3 uA
-     - 56.2, 36.6 uA (ff)
+     - 18.3, 18.9 uA (ss)
+     - 36.5, 29.6 uA
+     - 56.5, 39.7 uA (ff)
      -
      - S
    * - Lowest X at 4 uA (run O1, first cut)
@@ -294,9 +300,9 @@ named in the README) unless the row names another run.
 
 Run O1 is ``signoff sim signoff/asdm.toml overrange`` at the three corners on the
 first cut's schematic, outside CI, since no row of the specification uses it. It
-was not repeated on the drawn quantizer. At the crossing corners (run X1, design
-notes) every row holds except the off device of the hysteresis pair at
-ff_1v70_85C.
+was not repeated on the drawn quantizer. At the crossing corners (run X2, design
+notes) every row holds, and the quantizer delay is closest to its limit at
+ff_1v70_85C (4.93 ns against 5 ns).
 
 Hysteresis codes
 ----------------
@@ -305,42 +311,51 @@ Hysteresis codes
    :header-rows: 1
 
    * - HYS1 HYS0
+     - IH, units
      - tt_1v80_27C
      - ss_1v70_m20C
      - ff_1v90_85C
      - Settled half-period at 1 uA, tt
    * - 00
-     - 58.4 mV
-     - 61.6 mV
-     - 46.0 mV
-     - 0.29 us
+     - 15
+     - 118.9 mV
+     - 127.7 mV
+     - 92.8 mV
+     - 0.55 us
    * - 01 (default)
-     - 125.6 mV
-     - 132.9 mV
-     - 98.3 mV
-     - 0.58 us
+     - 16
+     - 128.1 mV
+     - 138.8 mV
+     - 99.1 mV
+     - 0.59 us
    * - 10
-     - 190.7 mV
-     - 208.9 mV
-     - 142.7 mV
-     - 0.85 us
+     - 17
+     - 137.4 mV
+     - 151.3 mV
+     - 106.5 mV
+     - 0.63 us
    * - 11
-     - 247.5 mV
-     - 257.4 mV
-     - 174.6 mV
-     - 1.09 us
+     - 18
+     - 147.1 mV
+     - 164.5 mV
+     - 112.3 mV
+     - 0.67 us
 
-Hysteresis is taken on VINT through the extracted quantizer (hyst bench, E);
-the half-periods come from the hyschange bench. The carrier scales roughly as
-the inverse of the hysteresis, so code 00 nearly doubles it and code 11 halves
-it. The ladder expands with the code, because IH grows with each unit while the
-limiters bound B at the same 0.4 V from TG.
+hysdac gives IH = Iu (15 + HYS0 + 2 HYS1), so each code step changes IH by
+about 6% of the default and the carrier by about as much. The fixed base of 15
+units keeps the top code near the default, because at ss_1v70_m20C a larger IH
+with Q high would lift the trigger's tail gate until the INN inverter's PMOS
+turned off. At code 11 there that PMOS keeps 10 mV of overdrive and the units
+0.21 V of Vds (hyst bench, run R3).
 
-The code may change while the loop runs. A step down leaves at most one
-interval of the old length. A step up connects units whose gates were parked at
-VDD, which briefly removes IH, so the quantizer decides early once, after 0.6 of
-the settled half-period at code 00. No stall and no double edge were seen
-(hyschange bench, at every corner).
+Hysteresis is taken on VINT through the extracted quantizer (hyst bench, run R3,
+E); the half-periods come from the hyschange bench (run R3, E).
+
+The code may change while the loop runs. Every unit's gate stays on hysdac's
+common gate, and a code step only steers the switched units' drains between IH
+and VSS, so IH moves to its new value without a transient. The first whole
+interval after a step is within 0.1% of the settled one at every corner, and no
+stall and no double edge were seen (hyschange bench).
 
 Loop model
 ----------
@@ -367,9 +382,9 @@ that signoff gives at each corner:
      - 4.737 pF
      - 3.719 pF
    * - Vh, static thresholds
-     - 126.6 mV
-     - 133.6 mV
-     - 98.4 mV
+     - 129.6 mV
+     - 139.8 mV
+     - 100.3 mV
    * - IFB
      - 1.998 uA
      - 1.985 uA
@@ -383,21 +398,25 @@ that signoff gives at each corner:
      - 73.2 dB, 11.3 MHz
      - 72.8 dB, 10.8 MHz
    * - Rise delay at 0.1 and 1 uA into 4.2 pF
-     - 16.6, 8.8 ns
-     - 20.5, 10.6 ns
-     - 20.0, 10.1 ns
+     - 15.6, 8.5 ns
+     - 17.9, 9.7 ns
+     - 19.9, 10.2 ns
    * - Fall delay at 0.1 and 1 uA into 4.2 pF
-     - 7.1, 5.6 ns
-     - 4.2, 5.5 ns
-     - 12.7, 7.5 ns
+     - 4.3, 4.5 ns
+     - -5.3, 1.8 ns
+     - 12.2, 7.3 ns
    * - Noise in 1 Hz to 10 kHz, from the spectrum
      - 0.207 nA
      - 0.189 nA
      - 0.209 nA
    * - Mid-scale carrier, model and own transistor run
-     - 0.866, 0.869 MHz
-     - 0.733, 0.733 MHz
-     - 1.211, 1.221 MHz
+     - 0.850, 0.853 MHz
+     - 0.707, 0.708 MHz
+     - 1.192, 1.203 MHz
+
+The delays run from the static thresholds. At ss the slowest ramp pulls the
+lower threshold 0.13 mV ahead of its static value, so that fall delay is
+negative, and the model takes it as it is.
 
 The spectrum is a 20 ms record of OUT averaged over 31.25 ns samples, with a
 Kaiser window (beta 20). 20 ms holds exactly 20 periods of the 1 kHz tone, and is
@@ -432,7 +451,7 @@ A tester applies:
 4. After at least 451 clocks (28.2 us), read CODE and PASS. They are refreshed at
    the end of every further 256-clock gate while TEST stays high.
 5. TEST low. The controller clears within 3 clocks, and the loop is back on the
-   photodiode within 0.34 us (worst corner, testfall bench).
+   photodiode within 0.36 us (worst corner, testfall bench).
 
 The testfall figure is taken with TEST falling 50 ns after the OUT edge that
 opens the short interval at 1.9 uA. A fall at the start of the long interval
@@ -448,57 +467,57 @@ Open items
 
 These stand in signoff/pending, each with its best figure:
 
-- The hysteresis equation (the specification's 25%) is met at no corner: 31.1%
-  at tt, 83.7% at ff and not given at ss, where the INN inverter's PMOS is off
-  with Q high at codes 10 and 11 (schematic operating points).
+- The hysteresis equation (the specification's 25%) is met at tt (3.2%) and ff
+  (12.0%) but not at ss (34.6%, code 11), where the INN inverter's PMOS with Q
+  high runs near its threshold (schematic operating points, run R3).
 - The plan's budgets for the quantizer (3.5 ns, 95 to 140 mV), hysdac's current
-  (12 uA), power (225 uW), unit saturation at ss and the over-range clamp are
-  missed, all within the specification's rows.
-- The off device of the hysteresis pair carries 5.37% of IH at the crossing
-  ff_1v70_85C, against the project's 5%.
-- The early edge after a step up of the code, described above.
+  (12 uA), power (225 uW) and the over-range clamp are missed, all within the
+  specification's rows.
+- At the crossings (run X2) the quantizer delay is 4.93 ns at ff_1v70_85C and
+  the hysteresis at code 01 is 88.5 mV at ss_1v70_m20C_rclow and 143.2 mV at
+  ff_1v90_85C_rchigh, against the plan's 4.5 ns and 95 to 140 mV.
 
 Plots
 -----
 
 .. image:: plots/duty_error.png
 
-Duty minus input against input at each corner (inl bench, run S3, E). The slope
+Duty minus input against input at each corner (inl bench, run R3, E). The slope
 is the untrimmed gain error; the endpoint line takes it out and leaves at most
-0.0084% FS.
+0.0133% FS.
 
 .. image:: plots/carrier.png
 
-Carrier against input at each corner (inl bench, run S3, E).
+Carrier against input at each corner (inl bench, run R3, E).
 
 .. image:: plots/hysteresis.png
 
-Hysteresis against code at each corner (hyst bench, run S3, E).
+Hysteresis against code at each corner (hyst bench, run R3, E).
 
 .. image:: plots/model_spectrum.png
 
 Model output spectrum for a -1 dBFS 1 kHz sine at tt_1v80_27C (model bench, run
-S3, M).
+R3, M).
 
 .. image:: plots/loop_gain.png
 
 Integrator loop gain and phase at each corner and both photodiode
-capacitances (loop bench, run S3, S).
+capacitances (loop bench, run R3, S).
 
 .. image:: plots/startup.png
 
-Start-up from a 10 us supply ramp at tt_1v80_27C (startup bench, run S3, E).
+Start-up from a 10 us supply ramp at tt_1v80_27C (startup bench, run R3, E).
 
 .. image:: plots/testmode_code.png
 
 Test-mode code over 10 mismatch samples a corner, with the 8 to 32 window
-(testmode bench, run S3, E).
+(testmode bench, run R3, E).
 
 .. image:: plots/main_waveform.png
 
-VINT and OUT at mid-scale, tt_1v80_27C (main bench, run S3, E).
+VINT and OUT at mid-scale, tt_1v80_27C (main bench, run R3, E).
 
-All eight are drawn by ``python3 doc/plots/make_plots.py build/signoff/asdm S3``
+All eight are drawn by ``python3 doc/plots/make_plots.py build/signoff/asdm R3``
 from the run folders that the run leaves.
 
 Layout
@@ -506,7 +525,7 @@ Layout
 
 Three blocks are drawn in Magic with the kit's device procedures, one Tcl script
 each in layout/, and are clean in Magic's full rules and the kit's KLayout deck
-and match their schematics in netgen (run A2).
+and match their schematics in netgen (run A3).
 
 .. list-table::
    :header-rows: 1
@@ -514,15 +533,15 @@ and match their schematics in netgen (run A2).
    * - Block
      - Size
      - Wiring capacitance
-     - Own row (run A2)
+     - Own row (run A3)
    * - schmitt
      - 16.4 x 38.6 um
      - 62.7 fF (B 4.1 fF, TG 5.8 fF)
-     - delay at 10 mV, with hysdac as a schematic: 3.30, 4.32, 3.97 ns (tt, ss, ff), at most 5 ns
+     - delay at 10 mV, with hysdac as a schematic: 3.30, 3.92, 4.03 ns (tt, ss, ff), at most 5 ns
    * - hysdac
-     - 66.3 x 11.6 um
-     - 110.3 fF
-     - code-weight error over 30 mismatch samples at each corner: at most 3.49%, at most 5%
+     - 64.0 x 14.7 um
+     - 147.4 fF (IH 9.3 fF)
+     - code-weight error against (15 + c)/15 over 30 mismatch samples at each corner: at most 0.79%, at most 5%
    * - steer
      - 16.3 x 7.2 um
      - 34.9 fF
@@ -530,8 +549,9 @@ and match their schematics in netgen (run A2).
 
 The quantizer's input inverters are a common-centroid cross-quad with dummies,
 the hysteresis pair is mirrored about its IH node, and the limiter ladder's
-eight poly bars stand beside the core. The hysdac units and their diode are
-interdigitated in a common-centroid row with dummies at both ends. The steer
+eight poly bars stand beside the core. The hysdac units and their diode stand in
+two rows, each mirrored about its middle with a dummy at each end, and IH runs on
+a narrow track between the rows, away from the units' common gate. The steer
 switch pair is mirrored about its common node IFB.
 
 .. image:: plots/layout_schmitt.png

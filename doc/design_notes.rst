@@ -915,16 +915,17 @@ involved.
 
 The deck now moves INP at the triangle's 30 mV/us and approaches each threshold
 from 5 mV short over 6 mV. With the static thresholds found, the fall delays on
-slow ramps are small and negative at tt and ss: the ramp itself pulls the lower
-threshold ahead by up to 0.44 mV at ss (slope 0.12 V/us). The model takes a
-delay as it is measured, negative ones too, since the loop model adds it to the
+slow ramps are small and can be negative: the ramp itself pulls the lower
+threshold ahead. In a scratch run of the model bench on the first drawing of
+this hysdac the pull reached 0.44 mV at ss (slope 0.12 V/us), and in run R3, on
+the two-row drawing, 0.13 mV at ss on the slowest ramp. The model takes a delay
+as it is measured, negative ones too, since the loop model adds it to the
 crossing of the static threshold. model_params and the model reject a delay
 whose advance, slope times delay, exceeds 0.5 mV, about a third of the kick that
 INP takes at a Q edge, since a failed measure gives an advance of many
 millivolts.
 
-With these changes the model bench gives (scratch run of the model bench at the
-three corners on this tree):
+Run R3 gives:
 
 .. list-table::
    :header-rows: 1
@@ -933,26 +934,22 @@ three corners on this tree):
      - tt_1v80_27C
      - ss_1v70_m20C
      - ff_1v90_85C
-   * - Fall delay, 0.1 uA ramp
-     - -1.20 ns
-     - -8.84 ns
-     - 10.47 ns
-   * - Fall delay, 1.9 uA ramp
-     - 2.70 ns
-     - 0.57 ns
-     - 5.86 ns
+   * - Fall delay, 0.1 and 1.9 uA ramps
+     - 4.28, 4.31 ns
+     - -5.31, 2.90 ns
+     - 12.24, 6.30 ns
    * - Rise delay, 0.1 and 1.9 uA ramps
-     - 14.4, 6.9 ns
-     - 16.6, 7.8 ns
-     - 20.3, 8.6 ns
+     - 15.6, 7.1 ns
+     - 17.9, 8.1 ns
+     - 19.9, 8.4 ns
    * - SNDR
      - 72.1 dB
      - 72.3 dB
      - 70.0 dB
    * - Model against transistors, carrier
      - 0.31%
-     - 0.05%
-     - 0.88%
+     - 0.06%
+     - 0.89%
 
 CI's cost
 ---------
@@ -1191,3 +1188,60 @@ The hysteresis follows the poly resistors of hysdac's string and of the limiter
 ladder, which run together. With hysdac as a schematic the delay at
 ff_1v70_85C is 4.84 ns (see IH wiring), so the rest of the 4.5 ns aim has to
 come from the trigger and its wiring. These stay in signoff/pending.
+
+Two bench records too short for the redesigned hysdac
+-----------------------------------------------------
+
+Run R2, the first release run of the two-row hysdac, stopped on two benches
+whose records had been cut to the last carrier period:
+
+- The hyschange bench's second segment at code 00 lasted 5 us. At ss its
+  half-period is 0.65 us, and after the step from 11 only two whole periods
+  agreed within 0.5% before the next step, where the post script needs three.
+  The segment now lasts 7 us and the record 54 us. With it the hyschange rows
+  hold at every corner (first interval within 0.09% of the settled one,
+  shortest pulse 390 ns, longest interval 1.008 of the settled half-period).
+- The zero bench recorded 1.2 ms, which held two periods of about 420 us
+  between falls. Successive periods read 425.8, 415.9 and 424.8 us in a 1.4 ms
+  record, 2.4% apart, with ngspice's default trtol of 7. The deck now runs with
+  trtol=1, as the loop benches do, and records 1.4 ms.
+
+Hysteresis equation on the redesigned hysdac
+--------------------------------------------
+
+With the fixed base of units, attempt 25's equation has a figure at every
+corner, since no state's PMOS is off any more. Run R3 gives, per code (00, 01,
+10, 11):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error against the sweep
+     - Q-high PMOS at rest, b0 and ID
+     - IH
+   * - tt_1v80_27C
+     - 3.2, 3.1, 2.9, 2.4%
+     - 342 to 287 mV, 7.4 to 4.9 uA
+     - 15.6 to 18.7 uA
+   * - ss_1v70_m20C
+     - 18.9, 21.8, 26.4, 34.6%
+     - 115 to 10 mV, 1.55 to 0.29 uA
+     - 10.5 to 12.5 uA
+   * - ff_1v90_85C
+     - 12.0, 10.9, 8.7, 8.3%
+     - 597 to 570 mV, 15.6 to 12.8 uA
+     - 19.7 to 23.5 uA
+
+The row of 25% holds at tt and ff and misses at ss, where the error grows with
+the code. There the INN inverter's PMOS, the switching device with Q high,
+rests near threshold and carries a twentieth to a fortieth of IH at codes 10
+and 11. Near weak inversion its current rises more slowly with overdrive than
+the square law's, so the law overstates how far TG must move before the state
+flips, and the equation reads the Q-high threshold shift low (57.9 mV against
+the bisected 73.2 mV at code 01). The Q-low state at ss, whose PMOS keeps
+285 mV, reads 17% low at every code. This is the third data set of the
+trip-point method and the row stays open with it. Gating the trigger's tails
+from both B and TG would keep IH from lifting the Q-high state's PMOS tail and
+is the remedy left. It changes the trigger and its layout, and was not taken in
+this change.

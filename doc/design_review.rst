@@ -280,10 +280,11 @@ requirements. Their numbers follow on from the plan's review.
 Third review
 ------------
 
-Cases 27 to 31 came from reading run S3 and its CI run as a landing review, and
-cases 32 to 37 from a review of the plan for the trip-point equation, the hysdac
-codes and CI's cost. Runs R2 (the release run of this tree), X2 (the crossings),
-B1 and A1 (the step settings) and CI2 (the clean-clone CI run) are named in the
+Cases 27 to 37 are the findings of "Design review of the plan" (sections
+Findings of the landing review and Findings of the review of the revised plan)
+that followed run S3 and its CI run: 27 to 31 on those runs, 32 to 37 on the
+plan for the trip-point equation, the hysdac codes and CI's cost. Runs R3 (the release run of this tree), X2 (the crossings),
+B1 and A1 (the step settings) and A3 (the drawn blocks alone) are named in the
 README.
 
 .. list-table::
@@ -304,7 +305,7 @@ README.
      - The states run finds each state's threshold by bisection on the
        schematic blocks and reads the terms 3 mV short of it, with the limiter's
        current and VP and VN beside them.
-     - hyst.eq_err_pct at the three corners: @@EQ@@ in R2. The row stays open at
+     - hyst.eq_err_pct at the three corners: 3.2% (tt), 34.6% (ss) and 12.0% (ff), worst code, in R3. The row stays open at
        ss (signoff/pending).
    * - 28
      - Serious
@@ -313,15 +314,15 @@ README.
      - Each transient deck states its own bound (4 ns with trtol 1 for the loop
        benches), saves only what it reads, and testmode stops at 29.5 us.
      - The before-and-after table of B1 and A1 in the design notes (every figure
-       within its tolerance, every code unchanged) and ``time`` around CI2:
-       @@CPU@@ CPU-minutes and @@WALL@@ minutes.
+       within its tolerance, every code unchanged, 6,573 against 2,736 s for
+       the eight benches), and the per-bench budget from R3.
    * - 29
      - Moderate
      - At ss_1v70_m20C with Q high, codes 10 and 11 turned the INN inverter's
        PMOS off and left the hysdac units 0.15 and 0.11 V of Vds.
      - hysdac has a fixed base of N0 = 15 units below one HYS0 unit and two
        HYS1 units, so code 11 carries 18/16 of code 01's IH.
-     - Rows unit_vds and switching_pmos: @@VDS@@ and @@B0@@ in R2, and
+     - Rows unit_vds and switching_pmos: 0.313, 0.212 and 0.357 V and 0.287, 0.010 and 0.570 V (tt, ss, ff) in R3, and
        at least 0.246 V and 0.148 V at the crossings in X2.
    * - 30
      - Moderate
@@ -330,7 +331,7 @@ README.
        0.6 of the settled one.
      - Every unit's gate stays on BR, and each bit steers its units' drains to
        IH or to VSS.
-     - Row hys_change_first: @@FIRST@@ in R2.
+     - Row hys_change_first: 0.05, 0.09 and 0.06% (tt, ss, ff) in R3.
    * - 31
      - Minor
      - Margins at the crossings were thin: 4.92 ns of quantizer delay and 5.37%
@@ -363,7 +364,7 @@ README.
        the 0.2 V floor allowed about 1.22 times the default IH.
      - N0 = 15, the smallest base that kept both the PMOS above threshold and
        the units above 0.2 V at ss in scratch runs of N0 = 7 and 15.
-     - Rows unit_vds and switching_pmos in R2, and X2.
+     - Rows unit_vds and switching_pmos in R3, and X2.
    * - 35
      - Serious
      - The trip-point operating point could land past the fold, since schmitt's
@@ -372,15 +373,15 @@ README.
      - Thresholds found by bisection on the states run's own netlist, XM1 to
        XM4 written as their drawn fingers (LVS still matches), hyst_mv taken
        from the sweep alone.
-     - hyst at the three corners in R2 and at the four crossings in X2, every
+     - hyst at the three corners in R3 and at the four crossings in X2, every
        state found; tests/test_hyst_post.py.
    * - 36
      - Serious
      - A step bound alone was estimated to leave CI at about 167 CPU-minutes,
        since testmode's steps follow the clock's edges.
      - The step settings above, with each bench's cost taken from one whole run
-       of the release configuration (R2).
-     - The per-bench budget in the design notes, and ``time`` around CI2.
+       of the release configuration (R3).
+     - The per-bench budget in the design notes, from R3's run folders.
    * - 37
      - Moderate
      - The code-step rule failed even a clean step: the interval that spans the
