@@ -276,7 +276,7 @@ parentheses. Every figure is from run R3 (``signoff run signoff/asdm.toml
    * - Carrier at zero input from the photodiode's leakage, ff_1v90_85C
      -
      -
-     - @@ZERO@@
+     - 2.35 kHz (leakage 0.97 nA)
      - at least 1.7 kHz
      - E
    * - Quantizer and hysdac current, inputs at VCM
@@ -459,7 +459,7 @@ waits up to 5.9 us (tt) for the loop's own next edge on the 0.1 uA ramp, which
 is not a recovery and is not counted.
 
 At zero input the photodiode's own leakage drives the loop: 0.97 nA at
-ff_1v90_85C gives a 2.42 kHz carrier (zero bench). At tt the leakage is near
+ff_1v90_85C gives a 2.35 kHz carrier (zero bench). At tt the leakage is near
 5 pA, too slow a carrier to simulate, and no figure is given.
 
 Open items

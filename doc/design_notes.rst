@@ -689,14 +689,17 @@ and a dumped drain rests within 6 mV of VSS. The
 dumped units add about 2 uA of supply current at code 01 (two units of about
 1 uA at tt).
 
-The hyschange bench now prints first_err_pct, the worst over all steps of
-|first whole interval after the first OUT edge at the new code / settled
-interval of the same kind at that code - 1|. On a step down, an edge within
+The hyschange bench now prints first_err_pct, the worst over all steps of the
+first whole interval after the first OUT edge at the new code against the
+settled interval of the same kind at that code, as the magnitude of their ratio
+less one. On a step down, an edge within
 30 ns of the step is the quantizer acting on VINT that is already past the new
 threshold, so the interval after the next edge is taken. With the narrower code
 span, code 00 is only 7% faster than code 01, and at tt and ss the deck's first
 run (to 12.5 us) finds no second fall of VINT after 11 us. The tt and ss figures
-come from a scratch copy of the deck whose first run lasts 14 us.
+come from a scratch copy of the deck whose first run lasts 14 us, as the deck's
+own first run now does. These figures are of the first drawing; run R3 gives
+the two-row drawing's.
 
 .. list-table::
    :header-rows: 1
@@ -1189,11 +1192,11 @@ ladder, which run together. With hysdac as a schematic the delay at
 ff_1v70_85C is 4.84 ns (see IH wiring), so the rest of the 4.5 ns aim has to
 come from the trigger and its wiring. These stay in signoff/pending.
 
-Two bench records too short for the redesigned hysdac
------------------------------------------------------
+Two benches that stopped on the redesigned hysdac
+-------------------------------------------------
 
 Run R2, the first release run of the two-row hysdac, stopped on two benches
-whose records had been cut to the last carrier period:
+whose post scripts found no settled periods:
 
 - The hyschange bench's second segment at code 00 lasted 5 us. At ss its
   half-period is 0.65 us, and after the step from 11 only two whole periods
@@ -1245,3 +1248,83 @@ trip-point method and the row stays open with it. Gating the trigger's tails
 from both B and TG would keep IH from lifting the Q-high state's PMOS tail and
 is the remedy left. It changes the trigger and its layout, and was not taken in
 this change.
+
+Budget of each bench in CI
+--------------------------
+
+Run R3, the release run of this tree, took 13.9 minutes on eight cores and
+68.8 CPU-minutes (user time of ``signoff run``). Each bench's cost is the sum of
+its run folders, the last file of each against its first, with up to eight
+runs at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time
+     - Longest run
+   * - testmode
+     - 33
+     - 1,849 s
+     - 67 s
+   * - inl
+     - 3
+     - 441 s
+     - 164 s
+   * - hyst
+     - 3
+     - 274 s
+     - 97 s
+   * - zero
+     - 1
+     - 271 s
+     - 271 s
+   * - model
+     - 3
+     - 223 s
+     - 80 s
+   * - qdelay
+     - 3
+     - 213 s
+     - 71 s
+   * - hyschange
+     - 3
+     - 191 s
+     - 72 s
+   * - startup
+     - 3
+     - 182 s
+     - 69 s
+   * - testfall
+     - 3
+     - 82 s
+     - 30 s
+   * - flow
+     - 1
+     - 82 s
+     - 82 s
+   * - main
+     - 3
+     - 58 s
+     - 23 s
+   * - ratio
+     - 90
+     - 34 s
+     - 1 s
+   * - loop, noise, logic
+     - 10
+     - 10 s
+     - 2 s
+   * - planted faults (release only)
+     - 4
+     - 124 s
+     -
+
+testmode is still half of the cost. Its steps follow the 16 MHz clock's edges,
+and its 33 runs are the 10 mismatch samples that the row asks for at each corner
+and the saturated start. No run that a row needs was cut. The over-range bench,
+which no row reads, is left out by ``signoff run`` and runs under
+``make overrange``. The zero bench is the longest single run, so a two-core
+machine spends at least 4.5 minutes on it while other runs share the second
+core.

@@ -30,8 +30,8 @@ The figures come from these runs, all on 25 and 26 December 2026:
 
 | run | command | what it simulates |
 |---|---|---|
-| R3 | `signoff run signoff/asdm.toml --release` (verdict @@R3VERDICT@@) | steer, hysdac and schmitt extracted, the other blocks as schematics; the loop model from block runs on that netlist |
-| R2 | the same on the tree before the hyschange and zero decks were lengthened | found both records too short (design notes) |
+| R3 | `signoff run signoff/asdm.toml --release` (verdict SIGNOFF FAIL: the hysteresis equation at ss is the one failed row; every planted fault is caught) | steer, hysdac and schmitt extracted, the other blocks as schematics; the loop model from block runs on that netlist |
+| R2 | the same, before the hyschange deck's second code-00 segment was lengthened and the zero deck given trtol=1 | the two bench failures that led to those fixes (design notes) |
 | A3 | `signoff run` on `signoff/steer.toml`, `schmitt.toml` and `hysdac.toml` (each SIGNOFF PASS) | each drawn block alone, extracted |
 | X2 | `make crossings` | main, startup, ratio, hyst, qdelay and loop at four crossing corners, outside CI |
 | B1, A1 | `signoff sim signoff/asdm.toml` on the eight benches whose step settings changed, at the three corners, with the old and the new settings | the step settings' tolerance table (design notes) |
@@ -66,7 +66,7 @@ Rows with samples show the range over 10 mismatch samples (30 for the replica ra
 | HYS stepped while running: shortest pulse | 50 ns | 546 ns | 648 ns | 390 ns | extracted, R3 | met |
 | HYS stepped while running: first whole interval against the settled one | 10% | 0.05% | 0.09% | 0.06% | extracted, R3 | met |
 | HYS stepped while running: settled duty error | 2% | 0.060% | 0.374% | 0.095% | extracted, R3 | met |
-| carrier at zero input, photodiode leakage alone | 1.7 kHz | | | @@ZERO@@ | extracted, @@ZERORUN@@ | met at ff only |
+| carrier at zero input, photodiode leakage alone | 1.7 kHz | | | 2.35 kHz | extracted, R3 | met at ff only |
 | start-up | 20 us | 14.1 us | 14.5 us | 13.5 us | extracted, R3 | met |
 | replica ratio, 30 samples, mean +/- 3 sigma | +/-0.5% | -0.26 to 0.38% | -0.29 to 0.41% | -0.24 to 0.35% | schematic, R3 | met |
 | hysteresis at code 01 | 80 to 160 mV | 128.1 mV | 138.8 mV | 99.1 mV | extracted, R3 | met |
