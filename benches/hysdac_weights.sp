@@ -5,7 +5,7 @@
 * BASE UNITS
 * The one count of hysdac's fixed units. tests/test_hysdac.py checks that the
 * block and its layout hold exactly this many.
-.param n0=15
+.param n0=7
 .csparam base={n0}
 
 * SUPPLY AND REFERENCE

@@ -59,12 +59,14 @@ XP5 PBC PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58
 XN7 PBC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
 
 * VCM REPLICA
-* One of the Schmitt trigger's input inverters with half its tails, input tied to
-* output, so VCM sits on the comparator's own trip point.
-XR1 VCM VCM RP VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.65 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XR2 VCM VCM RN VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.65 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XR3 RP VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XR4 RN VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* One of the Schmitt trigger's input inverters at a third of its widths, with a
+* plain-threshold NMOS tail as the trigger has, input tied to output. Its NMOS tail
+* is weaker than the trigger's in proportion, so VCM sits above TG and the trigger's
+* inputs keep their overdrive while VN has room to fall at the lower trip.
+XR1 VCM VCM RP VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.65 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR2 VCM VCM RN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR3 RP VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.84 l=0.35 ad=1.114 as=1.114 pd=8.26 ps=8.26
+XR4 RN VCM VSS VSS sky130_fd_pr__nfet_01v8 w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ a tenth of the trigger's XM8
 
 * PARK BUFFER
 * Unity follower of VCM: it takes IFB while Q is low and feeds IREP in normal mode.

@@ -9,34 +9,32 @@ XM4 GLO NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * STRING ABOUT VCM
 * The same 1 uA enters at GHI and leaves at GLO, so the string sits on VCM at
 * VCM +/- dV/2 and puts no net current into it.
-XR1 GHI RA VSS sky130_fd_pr__res_high_po_0p35 l=33.5
-XR2 RA VCM VSS sky130_fd_pr__res_high_po_0p35 l=33.5
-XR3 VCM RB VSS sky130_fd_pr__res_high_po_0p35 l=33.5
-XR4 RB GLO VSS sky130_fd_pr__res_high_po_0p35 l=33.5
+XR1 GHI RA VSS sky130_fd_pr__res_high_po_0p35 l=30 $ dV sets the hysteresis, about 116 mV at code 01 and tt
+XR2 RA VCM VSS sky130_fd_pr__res_high_po_0p35 l=30
+XR3 VCM RB VSS sky130_fd_pr__res_high_po_0p35 l=30
+XR4 RB GLO VSS sky130_fd_pr__res_high_po_0p35 l=30
 
 * REPLICA PAIR
-* The Schmitt trigger's inverter pair at L = 1.3 um and a third of its widths,
-* self-biased the same way, with its inputs dV apart.
-XM11 BR GHI VNR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM12 BR GHI VPR VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM13 TGR GLO VNR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM14 TGR GLO VPR VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM15 VPR TGR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XM16 VNR TGR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* The Schmitt trigger's inverter pair at L = 3.9 um and its widths, self-biased
+* the same way, with its inputs dV apart. The unit current is the small difference
+* of this pair's two branch currents, so each device is drawn large for matching.
+XM11 BR GHI VNR VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3.9 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM12 BR GHI VPR VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=3.9 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM13 TGR GLO VNR VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=3.9 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM14 TGR GLO VPR VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=3.9 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM15 VPR TGR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.1 l=1.05 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XM16 VNR TGR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * UNIT MIRROR
 * Every unit and every diode finger is one 2.5/2 device, since the model bins by
-* finger width. The diode has four fingers, so a unit carries a quarter of the
+* finger width. The diode has two fingers, so a unit carries half of the
 * replica's imbalance.
 XM17A BR BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XM17B BR BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM17C BR BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM17D BR BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * BASE UNITS
-* Their count is N0 of the weights bench. A large fixed base keeps the top code
-* close to code 01, because at ss_1v70_m20C with Q high a larger IH lifts TG until
-* the INN inverter's PMOS turns off.
+* Their count is N0 of the weights bench. Seven is the fewest that keeps the
+* trigger's two trips within 20% of each other at code 11 at ss_1v70_m20C.
 XM18A IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ long, so a unit keeps saturation at the top code
 XM18B IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XM18C IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -44,14 +42,6 @@ XM18D IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 
 XM18E IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XM18F IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XM18G IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM18H IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM18I IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM18J IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM18K IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM18L IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM18M IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM18N IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM18O IH BR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * SWITCHED UNITS
 * Their gates stay on BR, and only their drains are steered, so a code step never moves BR.
