@@ -46,10 +46,23 @@ def trip_lines(name, trip, rest):
         f"s{tag} = {math.sqrt(1 + ih / id_branch):.3f}",
         f"t{tag} = {math.sqrt(1 + feed / id_other):.3f}",
         f"vds{tag}_v = {vds:.4f}",
+        f"vp{tag}_v = {trip['vp_v']:.4f}",
+        f"vn{tag}_v = {trip['vn_v']:.4f}",
         f"dvp{tag}_mv = {(trip['vp_v'] - rest['vp_v']) * 1e3:.1f}",
         f"dvn{tag}_mv = {(trip['vn_v'] - rest['vn_v']) * 1e3:.1f}",
         f"shift{tag}_mv = {shift * 1e3:.2f}",
     ]
+
+
+def trip_ratio(trips):
+    """Worst ratio, larger over smaller, of the two trips' switching-PMOS currents over the codes."""
+    ratios = []
+    for code in sorted(trips):
+        currents = [row["id_a"] for row in trips[code]]
+        if min(currents) <= 0:
+            raise ValueError(f"code {code:02b} has a switching PMOS with no current at its trip")
+        ratios.append(max(currents) / min(currents))
+    return max(ratios)
 
 
 def sweep_figures(sweep):
@@ -102,7 +115,15 @@ def figures(sweep, states, supply, trips):
     rows = [row for code in range(4) for row in states[code]]
     lines.append(f"off_pct = {max(100 * row['off_a'] / row['ih_a'] for row in rows):.2f}")
     lines.append(f"unit_vds_v = {min(row['unit_vds_v'] for row in rows):.4f}")
-    lines.append(f"b0_min_v = {min(row['b0_v'] for row in rows):.4f}")
+    trip_rows = [row for code in range(4) for row in trips[code]]
+    lines.append(f"b0_rest_min_v = {min(row['b0_v'] for row in rows):.4f}")
+    lines.append(f"b0_trip_min_v = {min(row['b_v'] for row in trip_rows):.4f}")
+    lines.append(f"b0_min_v = {min(min(row['b0_v'] for row in rows), min(row['b_v'] for row in trip_rows)):.4f}")
+    for code in range(4):
+        lines.append(f"trip_ratio{code:02b} = {trip_ratio({code: trips[code]}):.3f}")
+    lines.append(f"trip_ratio = {trip_ratio(trips):.3f}")
+    span = sum(row["ih_a"] for row in states[3]) / sum(row["ih_a"] for row in states[0])
+    lines.append(f"ih_span = {span:.3f}")
     lines.append(f"unit_weight_pct = {supply['unit_weight_pct']:.2f}")
     lines.append(f"schmitt_ua = {max(supply[f'schmitt_{state}_ua'] for state in STATES):.2f}")
     lines.append(f"hysdac_ua = {max(supply[f'hysdac_{state}_ua'] for state in STATES):.2f}")

@@ -25,16 +25,20 @@ xdut vdd 0 pd iref hys1 hys0 test out asdm
 COUT out 0 50f
 
 * FORCED DEAD STATE
-* Holds the Schmitt trigger's tail-gate net at either rail when the run starts.
-.ic v(xdut.xq.tg)={tgic*vdd}
+* Holds the nets that gate the Schmitt trigger's tails at either rail when the run
+* starts: TG for the NMOS tail and SH, the ladder's top, for the PMOS tail.
+.ic v(xdut.xq.tg)={tgic*vdd} v(xdut.xq.sh)={tgic*vdd}
 
 * STEP CONTROL
-* trtol=1 and at most 4 ns, as in the main bench.
-.option trtol=1
+* trtol=1 and at most 4 ns, as in the main bench. The forced start holds TG and SH
+* a supply above the wells of the devices on them while VDD is still at 0 V, and at
+* reltol=1e-4 ngspice stopped at ff 5 ps into that run with a time step too small.
+* reltol=1e-3 runs it, and a start-up time read to 10% of the period needs no more.
+.option trtol=1 reltol=1e-3
 
 .control
 set num_threads=1
-save v(out) v(xdut.xq.tg) v(vdd) v(xdut.vint)
+save v(out) v(xdut.xq.tg) v(xdut.xq.sh) v(vdd) v(xdut.vint)
 tran 0.5n 30u 0 4n uic
 wrdata startup_ramp.txt v(out)
 
@@ -46,10 +50,12 @@ reset
 tran 0.5n 30u 0 4n uic
 wrdata startup_low.txt v(out)
 meas tran tg_low_1ns_v find v(xdut.xq.tg) at=1n
+meas tran sh_low_1ns_v find v(xdut.xq.sh) at=1n
 alterparam tgic=1
 reset
 tran 0.5n 30u 0 4n uic
 wrdata startup_high.txt v(out)
 meas tran tg_high_1ns_v find v(xdut.xq.tg) at=1n
+meas tran sh_high_1ns_v find v(xdut.xq.sh) at=1n
 .endc
 .end
