@@ -4,17 +4,17 @@ source [file join [file dirname [info script]] common.tcl]
 set size {
     string_n   {w 1    l 2}
     string_p   {w 4    l 4}
-    replica_n  {w 0.42 l 1.3}
-    replica_p  {w 0.6  l 1.3}
-    tail_n     {w 0.8  l 0.5}
-    tail_p     {w 1.7  l 0.35}
+    replica_n  {w 1.26 l 3.9}
+    replica_p  {w 1.8  l 3.9}
+    tail_n     {w 2.4  l 1.5}
+    tail_p     {w 5.1  l 1.05}
     switch_n   {w 0.42 l 0.15}
     switch_p0  {w 1    l 0.15}
     switch_p1  {w 2    l 0.15}
     inverter_p {w 0.84 l 0.15}
     unit       {w 2.5  l 2}
 }
-set resistor_l 33.5
+set resistor_l 30
 
 # DEVICES
 # Nfet keys begin with n, which place uses to align them by their gate's upper edge.
@@ -360,34 +360,27 @@ set sections {
     units {
         {punit DUMMY "" {} ""}
         {punit {IH BR VDD} "" {} ""}
-        {punit {IH BR VDD} "" {} ""}
         {punit {D1 BR VDD} "" {} ""}
-        {punit {BR BR VDD} "" {} ""}
         {punit {BR BR VDD} "" {} ""}
         {punit {D0 BR VDD} "" {} ""}
         {punit {BR BR VDD} "" {} h}
-        {punit {BR BR VDD} "" {} h}
         {punit {D1 BR VDD} "" {} h}
-        {punit {IH BR VDD} "" {} h}
         {punit {IH BR VDD} "" {} h}
         {punit DUMMY "" {} h}
     }
 }
 
-# The upper row stands over the lower one, column for column.
+# The upper row stands over the lower one, column for column, with a second
+# dummy at each end over the lower row's base units.
 set upperrow {
+    {punit DUMMY "" {} ""}
     {punit DUMMY "" {} ""}
     {punit {IH BR VDD} "" {} ""}
     {punit {IH BR VDD} "" {} ""}
     {punit {IH BR VDD} "" {} ""}
-    {punit {IH BR VDD} "" {} ""}
-    {punit {IH BR VDD} "" {} ""}
-    {punit {IH BR VDD} "" {} ""}
     {punit {IH BR VDD} "" {} h}
     {punit {IH BR VDD} "" {} h}
-    {punit {IH BR VDD} "" {} h}
-    {punit {IH BR VDD} "" {} h}
-    {punit {IH BR VDD} "" {} h}
+    {punit DUMMY "" {} h}
     {punit DUMMY "" {} h}
 }
 
@@ -473,8 +466,9 @@ rect nwell [expr {$xfirst - 0.2}] -0.6 [expr {$xend + 0.2}] [expr {$rail(VDD) + 
 # RESISTOR STRING
 # A quarter turn takes a point (x, y) of the string's cell to (X - y, Y + x), so the
 # bars lie along x, the top bar first, with their upper heads on the left. The
-# string fills the space under the lower unit row, where the channel holds rows 0
-# to 4 only, and its left heads reach into the gap before the units.
+# string lies under the lower unit row, where the channel holds rows 0 to 4 only,
+# and runs on past the row's end. Its left heads reach into the gap before the
+# units.
 set xunits [expr {[lindex [dict get $xcolumn units] 0] - $half(punit)}]
 set xghi [expr {$xunits - $sectiongap / 2.0}]
 set xglo [expr {$xghi + 0.6}]
