@@ -58,7 +58,7 @@ XMCL VDD GL B VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 p
 * RESTORING STAGE
 * A PMOS pair on B and TG, so DO's high level stays a gate-source drop below
 * VDD and the plain-threshold inverter after it is off there at ff.
-XP13 ST PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA tail
+XP13 ST PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 uA tail: at 3 uA the drawn trigger took 5.3 ns at ss
 XD1 DA B ST VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, it loads B
 XD2 DO TG ST VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
