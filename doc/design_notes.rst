@@ -1249,6 +1249,156 @@ from both B and TG would keep IH from lifting the Q-high state's PMOS tail and
 is the remedy left. It changes the trigger and its layout, and was not taken in
 this change.
 
+Lower trip made through the tails
+---------------------------------
+
+Run R3's trip tables showed why the equation missed at ss. At the lower trip
+(Q high, INP falling, INN at VCM) IH enters TG, and the INN inverter, whose
+input is fixed, can sink it only through the tails. Their gate is TG, so TG
+rose, the PMOS tail weakened, VP fell by 0.11 to 0.18 V, and the switching PMOS
+was left with 137 to 56 mV of overdrive and 2.0 to 0.68 uA, against 230 mV and
+4.7 uA at the upper trip.
+
+The two trips are mirror images when VP and VN both fall by about the threshold
+shift at the lower trip and the tails' currents stay the same: the INN
+inverter then sees its input a shift above its tails, as the INP inverter does
+at the upper trip. A triode tail on TG cannot do that. It needs TG to rise by
+the shift times its overdrive over its own drop, which at ss was several times
+the shift, and the PMOS tail, with the larger overdrive and the smaller drop,
+moved VP the most. The cure is a tail pair whose two halves respond alike to a
+small rise of TG:
+
+- XM8 is a plain-threshold NMOS tail, 4.5/0.5. Its gate drive at TG is about
+  0.1 V less than a low-threshold device's, so it runs near saturation and a
+  small rise of TG lowers VN by the shift.
+- XM7, the PMOS tail, takes its gate from SH, the top of the limiter ladder,
+  0.27 V above TG. Its overdrive falls by as much, so the same rise of TG
+  lowers VP by about as much as VN. Its gate load stays behind the ladder's
+  resistors and off TG.
+- XM7B, a 1 um leg on INN, holds VP where TG rises far at the high codes. It
+  sets the slope of the trip ratio over the codes.
+- TG now sits about 60 mV below VCM (the VCM replica's NMOS tail is weaker in
+  proportion than the trigger's), which is what keeps every hysdac unit at
+  0.2 V of Vds at ss.
+
+Run T1 (scratch copies of the tree, the hyst and qdelay benches with
+``--schematic``) settled the sizes. The table gives the lower trip's
+switching-PMOS current over the upper trip's at ss_1v70_m20C, codes 00 to 11:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tails
+     - hysdac
+     - Lower over upper trip
+     - Unit Vds at ss
+     - Schematic delay
+   * - R3's: 5.3 um PMOS and 2.5 um low-threshold NMOS, both on TG
+     - N0 = 15
+     - 0.43 to 0.16
+     - 0.212 V
+     - 3.98 ns at ff_1v70_85C
+   * - 24 um PMOS and 3 um plain NMOS, both on TG through 88 kOhm of poly
+     - N0 = 15
+     - 1.08 to 0.85
+     - 0.178 V
+     - 4.65 ns at ff_1v70_85C
+   * - 5.3 um PMOS on INN, 2.5 um plain NMOS on TG
+     - N0 = 15
+     - 1.43 to 1.49 (codes 00 to 10)
+     - 0.123 V
+     - 2.94 ns at ff_1v90_85C
+   * - 10 um PMOS on SH, 1.5 um leg on INN, 5 um plain NMOS on TG
+     - N0 = 7
+     - 1.19 to 0.88
+     - 0.213 V
+     - 3.06 ns at ff_1v70_85C
+
+A wide PMOS tail on TG made both trips alike, but its drain and gate cost
+0.7 ns even behind a resistor, and TG sat too high for the units. A PMOS tail
+on INN alone held VP up and left the lower trip 43% stronger. Gating the PMOS
+tail from SH keeps its load off TG and lets TG sit lower, and it brought the
+delay back under R3's. The built sizes (10 um on SH, a 1 um leg, 4.5 um NMOS)
+come from the same search with the final hysdac.
+
+The ladder's bars went from 34 to 42 um at the same time. The limiters then
+carry less of IH at the trips, the hysteresis follows the poly less (ss over ff
+fell from 1.47 to 1.44), and SH sits high enough above TG for the PMOS tail.
+The longer bars cost delay at ss, and on the drawn trigger a restoring stage at
+3 uA gave 5.3 ns there, so XP13 stays at 6 uA (4.6 ns with 6 uA on the same
+extraction).
+
+The start-up bench now forces SH with TG, since SH gates the PMOS tail. With
+both a supply above VDD's 0 V at the start, ngspice stopped at ff 5 ps into the
+forced-high run with a time step too small at reltol=1e-4, though any one of
+several small changes of the trigger let it run. The bench runs at
+reltol=1e-3, ample for a start-up time read to 10% of the period.
+
+A select that selects
+---------------------
+
+With the lower trip mended, N0 fell from 15 to 7. The units grow through the
+unit-to-diode ratio: the diode has two fingers instead of four, so each unit
+carries half of the replica's imbalance, 2.1 uA at tt, and the replica's
+current is unchanged. Seven is the fewest that keeps the trip ratio within
+20% at code 11 at ss; with six the span of IH over the codes widens to 1.5 and
+the ratio at ss leaves the window at both ends. IH(11)/IH(00) is therefore
+10/7, a little under the aim of 1.5. The string's bars went from 33.5 to
+30 um, which puts code 01 at 16.4 uA at tt.
+
+The supply stays under 240 uW at tt. Against R3's 235.0 uW (schematic figures
+from ``signoff sim signoff/asdm.toml main --schematic`` at tt in run T1, where
+R3's tree gave 234.9 uW):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+     - Supply
+   * - schmitt
+     - tails moved, more current with Q high
+     - +10 uW
+   * - bias
+     - VCM replica at half its current
+     - -10 uW
+   * - hysdac
+     - IH at code 01 from 16.7 to 16.4 uA, the replica unchanged
+     - -1 uW
+
+Hysteresis under mismatch
+-------------------------
+
+The hystmc bench runs the triangle at code 01 through the netlist given, ten
+mismatch samples a corner. Run M2 (scratch copies, ``--schematic``) read the
+spread at ss, where it is widest, with one block's mismatch on and every other
+block at its nominal models:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - Hysteresis over ten samples at ss
+   * - hysdac alone
+     - 134 to 159 mV
+   * - schmitt alone
+     - 139 to 153 mV
+   * - bias alone
+     - 144 to 157 mV
+   * - every block
+     - 125 to 160 mV
+
+hysdac sets most of the spread, and the three blocks add. Three changes were
+tried, each at ss and tt:
+
+1. The replica at three times its area (W and L): the spread at ss was 1.28 before and after, since sample 2 stayed at 160 mV. It was kept, since it costs no current.
+2. The units and the diode at four times their area (5/4 fingers), and the replica at 4.5 times: no change (1.30 and 1.29).
+3. The string's mirrors (hysdac's XM1 to XM4 and the bias block's NH diode) at four times their area: the spread at ss fell to 1.23, but the longer devices moved IH by 20% at tt and 27% at ff and the ratio of ss over ff rose to 1.79, so it was not kept.
+
+The row holds because code 01 is centred. The design as built gives 1.33 at
+ss against the aim of 1.25 (run R4), and that aim stays listed. The
+test-mode code at ss keeps its floor of 10 (run R4).
+
 Budget of each bench in CI
 --------------------------
 
