@@ -8,8 +8,9 @@ set sizes {
     XM3   nfet_01v8_lvt   1.32  0.65  2
     XM2   pfet_01v8_lvt   1.88  0.65  2
     XM4   pfet_01v8_lvt   1.88  0.65  2
-    XM7   pfet_01v8_lvt   5.3   0.35  1
-    XM8   nfet_01v8_lvt   2.5   0.5   1
+    XM7   pfet_01v8_lvt   10    0.35  1
+    XM7B  pfet_01v8_lvt   1     0.35  1
+    XM8   nfet_01v8       4.5   0.5   1
     XM5   pfet_01v8_lvt   6     0.35  1
     XM6   pfet_01v8_lvt   6     0.35  1
     XN10  nfet_01v8       1     2     1
@@ -22,7 +23,7 @@ set sizes {
     XMRL  nfet_01v8_lvt   1     0.5   1
     XMCH  pfet_01v8_lvt   1.25  0.35  1
     XMCL  nfet_01v8_lvt   1.25  0.5   1
-    XP13  pfet_01v8_lvt   12    2     1
+    XP13  pfet_01v8_lvt   6     2     1
     XD1   pfet_01v8_lvt   0.5   0.35  1
     XD2   pfet_01v8_lvt   0.5   0.35  1
     XD3   nfet_01v8       0.5   0.5   1
@@ -30,7 +31,7 @@ set sizes {
     XM9   nfet_01v8       0.42  0.15  1
     XM10  pfet_01v8       0.84  0.15  1
 }
-set resistor_length 34                 ;# each of XRH1-4 and XRL1-4
+set resistor_length 42                 ;# each of XRH1-4 and XRL1-4
 
 # PROCEDURES
 # Gate type, finger width and l of a device
@@ -266,10 +267,12 @@ contact_m1 $x_right [dict get $n_inner y0] [dict get $n_inner y1]
 wire m1 0.14 $x_right [middle $n_inner] $x_tg [middle $n_inner]
 
 # TAIL AND HYSTERESIS PAIR
-# XM7 and XM8 sit on the middle column so that VP and VN stay short, their gates on the TG
-# strap of the outer row. XM5 and XM6 share their IH contact.
+# XM7 and XM8 sit on the middle column so that VP and VN stay short. XM8's gate is on the TG
+# strap of the outer row, and XM7's takes SH from above. XM7B sits left of XM7, its gate on the
+# INN line. XM5 and XM6 share their IH contact.
 set band 0.825                         ;# gate contacts between a quad and its tail
-set xm7 [strip XM7 [expr {$x_mid - 0.785}] [expr {[dict get $p_outer y1] + $band}] b]
+set xm7 [strip XM7 [expr {$x_mid - 0.785}] [expr {[dict get $p_outer y1] + $band}] t]
+set xm7b [strip XM7B [expr {[dict get $xm7 x0] - 0.27 - 0.93}] [dict get $xm7 y0] b]
 set xm8 [strip XM8 [expr {$x_mid - 0.145}] [expr {[dict get $n_outer y0] - $band - [lindex [size XM8] 1]}] t]
 
 # The pair's B and TG columns are contacted only at their ends, to keep their li short beside
@@ -292,9 +295,24 @@ rect li [expr {$x_left - 0.085}] [expr {$y - 0.085}] [expr {[at $xm8 g 0] + 0.16
 contact_m1 $x_mid [dict get $p_outer y0] [dict get $p_outer y1]
 contact_m1 $x_mid [dict get $xm7 y0] [expr {[dict get $xm7 y0] + 0.5}]
 wire m1 0.23 $x_mid [dict get $p_outer y1] $x_mid [dict get $xm7 y0]
+set y_vp [middle $xm7b]
+contact_m1 [at $xm7b c 1] [dict get $xm7b y0] [dict get $xm7b y1]
+via1_at [at $xm7b c 1] $y_vp
+via1_at $x_mid $y_vp
+wire m2 0.26 [at $xm7b c 1] $y_vp $x_mid $y_vp
 contact_m1 $x_mid [dict get $n_outer y0] [dict get $n_outer y1]
 contact_m1 $x_mid [expr {[dict get $xm8 y1] - 0.5}] [dict get $xm8 y1]
 wire m1 0.23 $x_mid [dict get $xm8 y1] $x_mid [dict get $n_outer y0]
+
+# INN up to XM7B, round the TG strap rather than along it
+set x [at $xm7b g 0]
+set y [dict get $xm7b below]
+set y_turn [expr {[dict get $p_outer y1] + 0.19}]
+wire m2 0.26 $x_gate1 [dict get $p_outer below] $x_gate1 [expr {$y_turn + 0.13}]
+wire m2 0.26 [expr {$x_gate1 + 0.13}] $y_turn [expr {$x - 0.13}] $y_turn
+wire m2 0.26 $x [expr {$y_turn - 0.13}] $x $y
+mcon_at $x $y x
+via1_at $x $y
 
 # B from the pair to the quad and XMCH
 set xmch [strip XMCH [expr {[dict get $pair x1] + 0.27}] [dict get $pair y0] t]
@@ -361,10 +379,10 @@ foreach device [list $xm10 $xm9] {
 wire m2 0.26 [at $xm10 c 1] [middle $xm10] [at $xm9 c 1] [middle $xm9]
 
 # BIAS DEVICES
-# XP13 beside XM7, the bias column over the restoring stage
-set xp13 [strip XP13 -2.55 [expr {[dict get $xm7 y0] + 0.01}] t]
+# XP13 beside XM7, its PR strap clear of XM7's end; the bias column over the restoring stage
+set xp13 [strip XP13 -2.55 [expr {[dict get $xm7 y1] + 1.1 - [lindex [size XP13] 1]}] t]
 set xp10 [strip XP10 [dict get $xp13 x0] [expr {[dict get $xp13 above] + 0.32}] b]
-set y_vss_top [expr {[dict get $xd34 above] + 0.6}]
+set y_vss_top [expr {max([dict get $xd34 above], [dict get $xm7 above]) + 0.6}]
 set xn12 [strip XN12 0.6 [expr {$y_vss_top + 0.6}] {{}}]
 set xn10 [strip XN10 0.6 [expr {[dict get $xn12 y1] + 0.3}] {{}}]
 set xn11 [strip XN11 0.6 [expr {[dict get $xn10 y1] + 0.3}] t]
@@ -378,9 +396,11 @@ set xmrh [strip XMRH [dict get $xmrl x0] [dict get $xp11 y0] t]
 # WELL
 set nwell_x0 -2.75
 rect nwell $nwell_x0 [expr {[dict get $p_inner y0] - 0.18}] [expr {[dict get $xm10 x1] + 0.18}] [expr {[dict get $xd12 y1] + 0.18}]
-rect nwell $nwell_x0 [expr {[dict get $xd12 y1] + 0.18}] [expr {[dict get $xp13 x1] + 0.18}] [dict get $xp10 y1]
+set y_upper_well [expr {[dict get $xp12 y0] - 0.41}]
+rect nwell $nwell_x0 [expr {[dict get $xd12 y1] + 0.18}] [expr {[dict get $xm7 x1] + 0.18}] [expr {[dict get $xm7 y1] + 0.18}]
+rect nwell $nwell_x0 [expr {[dict get $xd12 y1] + 0.18}] [expr {[dict get $xp13 x1] + 0.18}] $y_upper_well
 set y_vdd_top [expr {[dict get $xp11 y1] + 0.55}]
-rect nwell $nwell_x0 [dict get $xp10 y1] [expr {[dict get $xmrh x1] + 0.18}] [expr {$y_vdd_top + 0.42}]
+rect nwell $nwell_x0 $y_upper_well [expr {[dict get $xmrh x1] + 0.18}] [expr {$y_vdd_top + 0.42}]
 
 # SUPPLIES
 # VSS along the bottom and up the right edge, VDD up the left edge and across the top
@@ -416,12 +436,11 @@ wire m1 0.23 [at $xp11 c 0] [dict get $xp12 y0] [at $xp11 c 0] $y_vdd_top
 set y_row_gap [dict get $dummy_p_left below]
 mcon_at [at $dummy_p_left c 0] $y_row_gap x
 wire m1 0.23 $x_vdd $y_row_gap [at $dummy_p_left c 0] $y_row_gap
-set y [expr {[dict get $xm7 y1] + 0.35}]
 contact_m1 [at $xm7 c 0] [dict get $xm7 y0] [dict get $xm7 y1]
-wire m1 0.23 [at $xm7 c 0] [dict get $xm7 y1] [at $xm7 c 0] [expr {$y + 0.16}]
-via1_at [at $xm7 c 0] $y
-via1_at $x_vdd $y x
-wire m2 0.26 $x_vdd $y [at $xm7 c 0] $y
+set y [expr {[dict get $xm7b y1] + 1.0}]
+wire m1 0.23 $x_vdd $y [at $xm7 c 0] $y
+contact_m1 [at $xm7b c 0] [dict get $xm7b y0] [dict get $xm7b y1]
+wire m1 0.23 $x_vdd $y_vp [at $xm7b c 0] $y_vp
 
 # right side VDD, joined to the left edge in m3
 set x [at $dummy_p_right g 0]
@@ -468,7 +487,7 @@ contact_m1 [at $xn10 c 1] [dict get $xn10 y0] [dict get $xn10 y1]
 via1_at [at $xn10 c 1] $y_mirror x
 via1_at $x_pr $y_mirror
 wire m2 0.26 $x_pr $y_mirror [at $xn10 c 1] $y_mirror
-wire m1 0.14 $x_pr $y_mirror $x_pr [dict get $xp12 below]
+wire m1 0.14 $x_pr [expr {min($y_strap, $y_mirror)}] $x_pr [dict get $xp12 below]
 set x [at $xp12 g 0]
 mcon_at $x [dict get $xp12 below] x
 wire m1 0.23 [expr {$x_pr - 0.07}] [dict get $xp12 below] $x [dict get $xp12 below]
@@ -531,7 +550,9 @@ wire m1 0.23 [at $xn11 c 1] $y_sl [at $xmrl c 0] $y_sl
 
 # RESISTOR BARS
 # TG joins the two bars nearest the core, so it reaches them straight from its line. The RH3
-# joint therefore skips four bars, in m2 at the top, far from every fast node.
+# joint therefore skips four bars, in m2 at the top, far from every fast node. The bars stand
+# with their TG ends level with TG's branch over the outer NMOS row, so TG needs no line
+# below the quads.
 set bar_cell schmitt_res_high_po_0p35_l[string map {. p} $resistor_length]
 load $bar_cell -silent
 sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $resistor_length guard 0]]
@@ -553,7 +574,8 @@ set bars {
 }
 set bar_pitch 0.83
 set bar_x1 -3.6
-set bar_y [expr {$y_vss - 0.24 - $bar_bottom}]
+set y_tg_bar [middle $n_outer]
+set bar_y [expr {$y_tg_bar - 1.2 - $bottom_m1}]
 set previous {}
 set k 0
 foreach bar $bars {
@@ -579,7 +601,6 @@ foreach x [list [lindex $bar_xs 0] [lindex $bar_xs 5]] {
 wire m2 0.26 [lindex $bar_xs 0] $y [lindex $bar_xs 5] $y
 
 # TG to the nearest bars
-set y_tg_bar [expr {$bar_y + $bottom_m1 + 1.2}]
 wire m1 0.14 $x_tg [middle $p_outer] $x_tg [expr {$y_tg_bar - 0.07}]
 wire m1 0.14 $x_tg $y_tg_bar [lindex $bar_xs 0] $y_tg_bar
 
@@ -593,6 +614,16 @@ foreach {net device x_bar y} [list SL $xn11 [lindex $bar_xs 4] [expr {[dict get 
     via1_at $x_bar $y_end
 }
 
+# SH down to XM7 in m3, over the bias column and away from B
+set x [at $xm7 g 0]
+set y [dict get $xm7 above]
+set y_sh_line [expr {[dict get $xp11 y1] - 0.4}]
+mcon_at $x $y x
+via1_at $x $y x
+via2_at $x $y
+via2_at $x $y_sh_line
+wire m3 0.3 $x $y $x $y_sh_line
+
 # LABELS
 port VDD m1 [expr {$x_vdd - 0.19}] [dict get $xm7 y0] [expr {[at $xp13 c 0] + 0.115}] [dict get $xm7 y1]
 port VSS m1 0 [expr {$y_vss - 0.18}] 1 [expr {$y_vss + 0.18}]
@@ -603,6 +634,7 @@ lassign $nb_pad x y
 port NB m1 [expr {$x - 0.14}] [expr {$y - 0.11}] [expr {$x + 0.14}] [expr {$y + 0.11}]
 port Q m2 [expr {[at $xm10 c 1] - 0.13}] [dict get $xm10 y1] [expr {[at $xm10 c 1] + 0.13}] [dict get $xm9 y0]
 port TG m1 [expr {$x_tg - 0.07}] [dict get $n_inner y0] [expr {$x_tg + 0.07}] [dict get $n_inner y1]
+port SH m1 [at $xp11 c 1] [expr {$y_sh - 0.115}] [at $xmrh c 0] [expr {$y_sh + 0.115}]
 
 # OUTPUT
 file mkdir build/gds
