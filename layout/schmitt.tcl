@@ -23,7 +23,7 @@ set sizes {
     XMRL  nfet_01v8_lvt   1     0.5   1
     XMCH  pfet_01v8_lvt   1.25  0.35  1
     XMCL  nfet_01v8_lvt   1.25  0.5   1
-    XP13  pfet_01v8_lvt   6     2     1
+    XP13  pfet_01v8_lvt   12    2     1
     XD1   pfet_01v8_lvt   0.5   0.35  1
     XD2   pfet_01v8_lvt   0.5   0.35  1
     XD3   nfet_01v8       0.5   0.5   1
@@ -379,8 +379,9 @@ foreach device [list $xm10 $xm9] {
 wire m2 0.26 [at $xm10 c 1] [middle $xm10] [at $xm9 c 1] [middle $xm9]
 
 # BIAS DEVICES
-# XP13 beside XM7, its PR strap clear of XM7's end; the bias column over the restoring stage
-set xp13 [strip XP13 -2.55 [expr {[dict get $xm7 y1] + 1.1 - [lindex [size XP13] 1]}] t]
+# XP13 beside XM7 from just above XM7B, its PR strap clear of XM7's end; the bias column over
+# the restoring stage
+set xp13 [strip XP13 -2.55 [expr {[dict get $xm7b y1] + 1.4}] t]
 set xp10 [strip XP10 [dict get $xp13 x0] [expr {[dict get $xp13 above] + 0.32}] b]
 set y_vss_top [expr {max([dict get $xd34 above], [dict get $xm7 above]) + 0.6}]
 set xn12 [strip XN12 0.6 [expr {$y_vss_top + 0.6}] {{}}]
