@@ -9,10 +9,10 @@ XM4 GLO NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * STRING ABOUT VCM
 * The same 1 uA enters at GHI and leaves at GLO, so the string sits on VCM at
 * VCM +/- dV/2 and puts no net current into it.
-XR1 GHI RA VSS sky130_fd_pr__res_high_po_0p35 l=30 $ dV sets the hysteresis, about 116 mV at code 01 and tt
-XR2 RA VCM VSS sky130_fd_pr__res_high_po_0p35 l=30
-XR3 VCM RB VSS sky130_fd_pr__res_high_po_0p35 l=30
-XR4 RB GLO VSS sky130_fd_pr__res_high_po_0p35 l=30
+XR1 GHI RA VSS sky130_fd_pr__res_high_po_0p35 l=29 $ dV sets the hysteresis
+XR2 RA VCM VSS sky130_fd_pr__res_high_po_0p35 l=29
+XR3 VCM RB VSS sky130_fd_pr__res_high_po_0p35 l=29
+XR4 RB GLO VSS sky130_fd_pr__res_high_po_0p35 l=29
 
 * REPLICA PAIR
 * The Schmitt trigger's inverter pair at L = 3.9 um and its widths, self-biased

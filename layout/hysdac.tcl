@@ -14,7 +14,7 @@ set size {
     inverter_p {w 0.84 l 0.15}
     unit       {w 2.5  l 2}
 }
-set resistor_l 30
+set resistor_l 29
 
 # DEVICES
 # Nfet keys begin with n, which place uses to align them by their gate's upper edge.
