@@ -117,7 +117,7 @@ Electrical characteristics
 
 Conditions unless stated: code 01, Cpd = 2 pF, 1 uA in, normal mode. Typical is
 tt_1v80_27C; minimum and maximum are over the three corners, with the corner in
-parentheses. Every figure is from run R3 (``signoff run signoff/asdm.toml
+parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
 --release``, named in the README) unless the row names another run.
 
 .. list-table::
@@ -131,158 +131,164 @@ parentheses. Every figure is from run R3 (``signoff run signoff/asdm.toml
      - Source
    * - Duty-cycle error at 1 uA, abs(duty - Iin/Ifb)
      -
-     - 0.057%
-     - 0.373% (ss)
+     - 0.065%
+     - 0.410% (ss)
      - 1% at tt, 2%
      - E
    * - INL, endpoint fit, seven levels 5% to 95%
      -
-     - 0.0095% FS
-     - 0.0133% FS (ff)
+     - 0.0074% FS
+     - 0.049% FS (ff)
      - 0.2% FS
      - E
    * - Offset, untrimmed
+     - -0.005% FS (ff)
+     - 0.003% FS
      -
-     - 0.002% FS
-     - 0.051% FS (ff)
      - reported
      - E
    * - Gain error, untrimmed
      -
-     - 0.096%
-     - 0.733% (ss)
+     - 0.111%
+     - 0.811% (ss)
      - reported
      - E
    * - Carrier at mid-scale
-     - 0.707 MHz (ss)
-     - 0.853 MHz
-     - 1.203 MHz (ff)
+     - 0.736 MHz (ss)
+     - 0.966 MHz
+     - 1.299 MHz (ff)
      - 0.5 to 2 MHz
      - E
-   * - Carrier at 5% and 95% of full scale
-     - 0.116 MHz (ss, 95%)
-     - 0.163, 0.159 MHz
-     - 0.233 MHz (ff, 5%)
-     -
-     - E
    * - Edge skew, OUT against the ramp kinks of VINT
-     - -0.070 ns (tt)
-     - -0.070 ns
-     - -0.050 ns (ff)
+     - -0.071 ns (ss)
+     - -0.067 ns
+     - -0.053 ns (ff)
      - 1 ns
      - E
    * - Supply power, VDD and IREF
-     - 163.9 uW (ss)
-     - 235.0 uW
-     - 319.5 uW (ff)
+     -
+     - 229.7 uW
+     -
      - 250 uW at tt
      - E
    * - SNDR, -1 dBFS 1 kHz sine, 10 kHz band
-     - 70.0 dB (ff)
-     - 72.1 dB
-     - 72.3 dB (ss)
+     - 69.6 dB (ff)
+     - 72.2 dB
+     - 72.9 dB (ss)
      - 50 dB, stretch 56 dB
      - M
    * - Model against transistors, mid-scale carrier
      -
-     - 0.31%
-     - 0.89% (ff)
+     - 0.42%
+     - 1.00% (ff)
      - 10%
      - M against E
    * - Input noise, 1 Hz to 10 kHz, .noise estimate
-     - 0.199 nA (ss)
-     - 0.218 nA
-     - 0.220 nA (ff)
+     - 0.197 nA (ss)
+     - 0.217 nA
+     - 0.219 nA (ff)
      - 0.3 nA (stretch)
      - S
    * - Hysteresis at code 01
-     - 99.1 mV (ff)
-     - 128.1 mV
-     - 138.8 mV (ss)
+     - 91.9 mV (ff)
+     - 112.1 mV
+     - 132.2 mV (ss)
      - 80 to 160 mV
      - E
+   * - Hysteresis at code 01, 10 mismatch samples a corner
+     - 82.5 mV (ff)
+     - 99.8 to 124.5 mV
+     - 154.7 mV (ss)
+     - 80 to 160 mV
+     - E
+   * - Hysteresis equation against ngspice, worst code
+     -
+     - 2.0%
+     - 18.8% (ss)
+     - 25%
+     - S
    * - Quantizer delay at 10 mV, worse edge
      -
-     - 3.33 ns
-     - 4.10 ns (ff)
+     - 3.17 ns
+     - 4.22 ns (ss)
      - 5 ns
      - E
+   * - Switching-PMOS current at the two trips, larger over smaller, worst code
+     -
+     - 1.113
+     - 1.164 (ss)
+     - 1.2
+     - S
    * - Loop phase margin, Cpd 0.5 and 5 pF
-     - 74.3 deg (ff, 5 pF)
-     - 84.2, 79.1 deg
-     - 90.9 deg (ss, 0.5 pF)
+     - 74.9 deg (ff, 5 pF)
+     - 83.0, 80.5 deg
+     - 94.4 deg (ss, 0.5 pF)
      - 45 deg
      - S
-   * - Loop unity-gain frequency, Cpd 0.5 and 5 pF
-     - 7.11 MHz (ff, 5 pF)
-     - 15.9, 7.47 MHz
-     - 15.9 MHz (tt, 0.5 pF)
-     -
-     - S
    * - Start-up, worse of supply ramp and forced dead state
-     - 13.5 us (ff)
-     - 14.1 us
-     - 14.5 us (ss)
+     - 17.2 us (ff)
+     - 17.7 us
+     - 18.3 us (ss)
      - 20 us
      - E
    * - Test-mode duty, 10 mismatch samples a corner
-     - 49.98% (ss)
-     - 49.99 to 50.09%
-     - 50.10% (ss)
+     - 49.90% (ss)
+     - 49.92 to 50.08%
+     - 50.09% (ss)
      - 49 to 51%
      - E
    * - Test-mode code, 10 mismatch samples a corner
      - 10 (ss)
-     - 13 to 18
-     - 23 (ff)
+     - 14 to 18
+     - 22 (ff)
      - 8 to 32
      - E
    * - Test-mode code after TEST rises on a saturated loop
-     - 12 (ss)
-     - 14
-     - 19 (ff)
+     - 11 (ss)
+     - 15
+     - 22 (ff)
      - 8 to 32
      - E
    * - Replica against IFB/2, 30 samples, mean +/- 3 sigma
-     - -0.29% (ss)
-     - -0.26 to 0.38%
-     - 0.41% (ss)
+     - -0.35% (ss)
+     - -0.32 to 0.29%
+     - 0.31% (ss)
      - +/- 0.5%
      - S
    * - Resettling after TEST falls, 1.9 uA
-     - 0.21 us (ff)
-     - 0.30 us
-     - 0.36 us (ss)
+     - 0.19 us (ff)
+     - 0.26 us
+     - 0.34 us (ss)
      - 2 us
      - E
    * - Shortest OUT pulse after a HYS step, 1 uA
-     - 390 ns (ff)
-     - 546 ns
-     - 648 ns (ss)
+     - 339 ns (ff)
+     - 456 ns
+     - 596 ns (ss)
      - 50 ns
      - E
    * - Longest OUT interval after a HYS step, against the longer settled half-period
      -
      - 1.002
-     - 1.008 (ss)
+     - 1.009 (ss)
      - 1.25
      - E
    * - First whole OUT interval after a HYS step, against the settled one
      -
-     - 0.05%
-     - 0.09% (ss)
+     - 0.11%
+     - 0.11% (tt)
      - 10%
      - E
    * - Carrier at zero input from the photodiode's leakage, ff_1v90_85C
      -
      -
-     - 2.35 kHz (leakage 0.97 nA)
+     - 2.54 kHz
      - at least 1.7 kHz
      - E
    * - Quantizer and hysdac current, inputs at VCM
-     - 18.3, 18.9 uA (ss)
-     - 36.5, 29.6 uA
-     - 56.5, 39.7 uA (ff)
+     - 22.7, 18.9 uA (ss)
+     - 44.7, 27.1 uA
+     - 69.2, 34.3 uA (ff)
      -
      - S
    * - Lowest X at 4 uA (run O1, first cut)
@@ -300,9 +306,10 @@ parentheses. Every figure is from run R3 (``signoff run signoff/asdm.toml
 
 Run O1 is ``signoff sim signoff/asdm.toml overrange`` at the three corners on the
 first cut's schematic, outside CI, since no row of the specification uses it. It
-was not repeated on the drawn quantizer. At the crossing corners (run X2, design
-notes) every row holds, and the quantizer delay is closest to its limit at
-ff_1v70_85C (4.93 ns against 5 ns).
+was not repeated on the drawn quantizer. At the crossing corners (run X3, design
+notes) every row holds, with the quantizer delay at most 4.30 ns (ff_1v70_85C)
+and the hysteresis at code 01 from 81.1 mV (ss_1v70_m20C_rclow) to 143.2 mV
+(ff_1v90_85C_rchigh).
 
 Hysteresis codes
 ----------------
@@ -312,49 +319,39 @@ Hysteresis codes
 
    * - HYS1 HYS0
      - IH, units
-     - tt_1v80_27C
-     - ss_1v70_m20C
-     - ff_1v90_85C
-     - Settled half-period at 1 uA, tt
+     - Hysteresis, tt / ss / ff
+     - Carrier at 1 uA, tt / ss / ff
    * - 00
-     - 15
-     - 118.9 mV
-     - 127.7 mV
-     - 92.8 mV
-     - 0.55 us
+     - 7
+     - 97.6 / 115.6 / 80.2 mV
+     - 1.095 / 0.832 / 1.472 MHz
    * - 01 (default)
-     - 16
-     - 128.1 mV
-     - 138.8 mV
-     - 99.1 mV
-     - 0.59 us
+     - 8
+     - 112.1 / 132.2 / 91.9 mV
+     - 0.966 / 0.736 / 1.298 MHz
    * - 10
-     - 17
-     - 137.4 mV
-     - 151.3 mV
-     - 106.5 mV
-     - 0.63 us
+     - 9
+     - 126.6 / 149.1 / 103.8 mV
+     - 0.865 / 0.658 / 1.164 MHz
    * - 11
-     - 18
-     - 147.1 mV
-     - 164.5 mV
-     - 112.3 mV
-     - 0.67 us
+     - 10
+     - 141.2 / 166.7 / 115.8 mV
+     - 0.781 / 0.594 / 1.057 MHz
 
-hysdac gives IH = Iu (15 + HYS0 + 2 HYS1), so each code step changes IH by
-about 6% of the default and the carrier by about as much. The fixed base of 15
-units keeps the top code near the default, because at ss_1v70_m20C a larger IH
-with Q high would lift the trigger's tail gate until the INN inverter's PMOS
-turned off. At code 11 there that PMOS keeps 10 mV of overdrive and the units
-0.21 V of Vds (hyst bench, run R3).
+hysdac gives IH = Iu (7 + HYS0 + 2 HYS1), so code 11 carries 10/7 of code 00's
+IH and the carrier follows it. Seven base units are the fewest that keep the
+quantizer's two trips within 20% of each other at every code at ss_1v70_m20C;
+there the switching PMOS keeps 157 mV of overdrive and the hysdac units 0.22 V
+of Vds at code 11 (hyst bench, run R5).
 
-Hysteresis is taken on VINT through the extracted quantizer (hyst bench, run R3,
-E); the half-periods come from the hyschange bench (run R3, E).
+Hysteresis is taken on VINT through the extracted quantizer (hyst bench, run R5,
+E); the carriers come from the settled half-periods of the hyschange bench (run
+R5, E).
 
 The code may change while the loop runs. Every unit's gate stays on hysdac's
 common gate, and a code step only steers the switched units' drains between IH
 and VSS, so IH moves to its new value without a transient. The first whole
-interval after a step is within 0.1% of the settled one at every corner, and no
+interval after a step is within 0.2% of the settled one at every corner, and no
 stall and no double edge were seen (hyschange bench).
 
 Loop model
@@ -382,41 +379,40 @@ that signoff gives at each corner:
      - 4.737 pF
      - 3.719 pF
    * - Vh, static thresholds
-     - 129.6 mV
-     - 139.8 mV
-     - 100.3 mV
+     - 112.7 mV
+     - 132.5 mV
+     - 92.4 mV
    * - IFB
      - 1.998 uA
-     - 1.985 uA
+     - 1.984 uA
      - 1.999 uA
    * - Net switch charge a cycle
-     - -0.053 fC
+     - -0.052 fC
      - -0.046 fC
-     - -0.072 fC
+     - -0.071 fC
    * - Loop DC gain, unity-gain frequency at 2 pF
-     - 73.2 dB, 11.1 MHz
-     - 73.2 dB, 11.3 MHz
-     - 72.8 dB, 10.8 MHz
+     - 73.0 dB, 11.1 MHz
+     - 72.9 dB, 11.3 MHz
+     - 72.6 dB, 10.9 MHz
    * - Rise delay at 0.1 and 1 uA into 4.2 pF
-     - 15.6, 8.5 ns
-     - 17.9, 9.7 ns
-     - 19.9, 10.2 ns
+     - 16.1, 8.5 ns
+     - 20.4, 10.4 ns
+     - 17.3, 8.9 ns
    * - Fall delay at 0.1 and 1 uA into 4.2 pF
-     - 4.3, 4.5 ns
-     - -5.3, 1.8 ns
-     - 12.2, 7.3 ns
+     - 11.6, 7.0 ns
+     - 12.2, 8.1 ns
+     - 12.4, 7.1 ns
    * - Noise in 1 Hz to 10 kHz, from the spectrum
-     - 0.207 nA
-     - 0.189 nA
-     - 0.209 nA
+     - 0.206 nA
+     - 0.187 nA
+     - 0.208 nA
    * - Mid-scale carrier, model and own transistor run
-     - 0.850, 0.853 MHz
-     - 0.707, 0.708 MHz
-     - 1.192, 1.203 MHz
+     - 0.962, 0.966 MHz
+     - 0.735, 0.735 MHz
+     - 1.286, 1.299 MHz
 
-The delays run from the static thresholds. At ss the slowest ramp pulls the
-lower threshold 0.13 mV ahead of its static value, so that fall delay is
-negative, and the model takes it as it is.
+The delays run from the static thresholds, so they include the time that each
+ramp takes to carry VINT past the threshold that it overdrives.
 
 The spectrum is a 20 ms record of OUT averaged over 31.25 ns samples, with a
 Kaiser window (beta 20). 20 ms holds exactly 20 periods of the 1 kHz tone, and is
@@ -451,15 +447,15 @@ A tester applies:
 4. After at least 451 clocks (28.2 us), read CODE and PASS. They are refreshed at
    the end of every further 256-clock gate while TEST stays high.
 5. TEST low. The controller clears within 3 clocks, and the loop is back on the
-   photodiode within 0.36 us (worst corner, testfall bench).
+   photodiode within 0.34 us (worst corner, testfall bench).
 
 The testfall figure is taken with TEST falling 50 ns after the OUT edge that
 opens the short interval at 1.9 uA. A fall at the start of the long interval
 waits up to 5.9 us (tt) for the loop's own next edge on the 0.1 uA ramp, which
 is not a recovery and is not counted.
 
-At zero input the photodiode's own leakage drives the loop: 0.97 nA at
-ff_1v90_85C gives a 2.35 kHz carrier (zero bench). At tt the leakage is near
+At zero input the photodiode's own leakage drives the loop, about 1 nA at
+ff_1v90_85C, and gives a 2.54 kHz carrier (zero bench, run R5). At tt the leakage is near
 5 pA, too slow a carrier to simulate, and no figure is given.
 
 Open items
@@ -467,57 +463,57 @@ Open items
 
 These stand in signoff/pending, each with its best figure:
 
-- The hysteresis equation (the specification's 25%) is met at tt (3.2%) and ff
-  (12.0%) but not at ss (34.6%, code 11), where the INN inverter's PMOS with Q
-  high runs near its threshold (schematic operating points, run R3).
-- The plan's budgets for the quantizer (3.5 ns, 95 to 140 mV), hysdac's current
-  (12 uA), power (225 uW) and the over-range clamp are missed, all within the
-  specification's rows.
-- At the crossings (run X2) the quantizer delay is 4.93 ns at ff_1v70_85C and
-  the hysteresis at code 01 is 88.5 mV at ss_1v70_m20C_rclow and 143.2 mV at
-  ff_1v90_85C_rchigh, against the plan's 4.5 ns and 95 to 140 mV.
+- The spread of the hysteresis at code 01 over 10 mismatch samples is 1.25
+  (tt), 1.33 (ss) and 1.20 (ff) against the plan's aim of 1.25; the row of 80
+  to 160 mV holds in every sample (run R5).
+- The hysteresis at code 01 is 91.9 mV at ff against the plan's 95 to 140 mV,
+  because code 01 is centred so that the mismatch row holds at ss; at the
+  crossings it runs from 81.1 to 143.2 mV (run X3).
+- IH(11)/IH(00) is 10/7 against the plan's aim of 1.5.
+- The plan's budgets for hysdac's current (12 uA), power (225 uW) and the
+  over-range clamp are missed, all within the specification's rows.
 
 Plots
 -----
 
 .. image:: plots/duty_error.png
 
-Duty minus input against input at each corner (inl bench, run R3, E). The slope
+Duty minus input against input at each corner (inl bench, run R5, E). The slope
 is the untrimmed gain error; the endpoint line takes it out and leaves at most
 0.0133% FS.
 
 .. image:: plots/carrier.png
 
-Carrier against input at each corner (inl bench, run R3, E).
+Carrier against input at each corner (inl bench, run R5, E).
 
 .. image:: plots/hysteresis.png
 
-Hysteresis against code at each corner (hyst bench, run R3, E).
+Hysteresis against code at each corner (hyst bench, run R5, E).
 
 .. image:: plots/model_spectrum.png
 
 Model output spectrum for a -1 dBFS 1 kHz sine at tt_1v80_27C (model bench, run
-R3, M).
+R5, M).
 
 .. image:: plots/loop_gain.png
 
 Integrator loop gain and phase at each corner and both photodiode
-capacitances (loop bench, run R3, S).
+capacitances (loop bench, run R5, S).
 
 .. image:: plots/startup.png
 
-Start-up from a 10 us supply ramp at tt_1v80_27C (startup bench, run R3, E).
+Start-up from a 10 us supply ramp at tt_1v80_27C (startup bench, run R5, E).
 
 .. image:: plots/testmode_code.png
 
 Test-mode code over 10 mismatch samples a corner, with the 8 to 32 window
-(testmode bench, run R3, E).
+(testmode bench, run R5, E).
 
 .. image:: plots/main_waveform.png
 
-VINT and OUT at mid-scale, tt_1v80_27C (main bench, run R3, E).
+VINT and OUT at mid-scale, tt_1v80_27C (main bench, run R5, E).
 
-All eight are drawn by ``python3 doc/plots/make_plots.py build/signoff/asdm R3``
+All eight are drawn by ``python3 doc/plots/make_plots.py build/signoff/asdm R5``
 from the run folders that the run leaves.
 
 Layout
@@ -525,7 +521,7 @@ Layout
 
 Three blocks are drawn in Magic with the kit's device procedures, one Tcl script
 each in layout/, and are clean in Magic's full rules and the kit's KLayout deck
-and match their schematics in netgen (run A3).
+and match their schematics in netgen (run A4).
 
 .. list-table::
    :header-rows: 1
@@ -533,25 +529,30 @@ and match their schematics in netgen (run A3).
    * - Block
      - Size
      - Wiring capacitance
-     - Own row (run A3)
+     - Own row (run A4)
    * - schmitt
-     - 16.4 x 38.6 um
-     - 62.7 fF (B 4.1 fF, TG 5.8 fF)
-     - delay at 10 mV, with hysdac as a schematic: 3.30, 3.92, 4.03 ns (tt, ss, ff), at most 5 ns
+     - 16.4 x 51.8 um
+     - 67.1 fF (B 4.1 fF, TG 5.4 fF)
+     - delay at 10 mV, with hysdac as a schematic: 3.11, 4.57, 3.54 ns (tt, ss, ff), at most 5 ns
    * - hysdac
-     - 64.0 x 14.7 um
-     - 147.4 fF (IH 9.3 fF)
-     - code-weight error against (15 + c)/15 over 30 mismatch samples at each corner: at most 0.79%, at most 5%
+     - 64.5 x 15.1 um
+     - 132.8 fF (IH 6.4 fF)
+     - code-weight error against (7 + c)/7 over 30 mismatch samples at each corner: at most 1.32%, at most 5%
    * - steer
      - 16.3 x 7.2 um
      - 34.9 fF
      - net charge into X per cycle: 0.03 to 0.08 fC, at most 0.8 fC
 
+The wiring capacitances of B, TG and IH are from the extractions made while
+drawing (``signoff extract``, run L1), the totals from A4.
+
 The quantizer's input inverters are a common-centroid cross-quad with dummies,
 the hysteresis pair is mirrored about its IH node, and the limiter ladder's
-eight poly bars stand beside the core. The hysdac units and their diode stand in
-two rows, each mirrored about its middle with a dummy at each end, and IH runs on
-a narrow track between the rows, away from the units' common gate. The steer
+eight 42 um poly bars stand beside the core and set the cell's height. The PMOS
+tail takes its gate from the ladder's top, SH, by a line over the bias column,
+so it never runs beside B. The hysdac units and their diode stand in two rows,
+each mirrored about its middle with dummies at the ends, and IH runs on a
+narrow track between the rows, away from the units' common gate. The steer
 switch pair is mirrored about its common node IFB.
 
 .. image:: plots/layout_schmitt.png

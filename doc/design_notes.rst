@@ -1277,9 +1277,10 @@ small rise of TG:
   resistors and off TG.
 - XM7B, a 1 um leg on INN, holds VP where TG rises far at the high codes. It
   sets the slope of the trip ratio over the codes.
-- TG now sits about 60 mV below VCM (the VCM replica's NMOS tail is weaker in
-  proportion than the trigger's), which is what keeps every hysdac unit at
-  0.2 V of Vds at ss.
+- TG now sits below VCM (the VCM replica's NMOS tail is weaker in proportion
+  than the trigger's): at rest with Q low, 118, 86 and 156 mV below it at tt,
+  ss and ff in run R5. That keeps every hysdac unit at 0.2 V of Vds at ss,
+  since the unit's drain sits a source-gate drop of the pair above TG.
 
 Run T1 (scratch copies of the tree, the hyst and qdelay benches with
 ``--schematic``) settled the sizes. The table gives the lower trip's
@@ -1326,7 +1327,7 @@ carry less of IH at the trips, the hysteresis follows the poly less (ss over ff
 fell from 1.47 to 1.44), and SH sits high enough above TG for the PMOS tail.
 The longer bars cost delay at ss, and on the drawn trigger a restoring stage at
 3 uA gave 5.3 ns there, so XP13 stays at 6 uA (4.6 ns with 6 uA on the same
-extraction).
+extraction, 4.22 ns in R5 with hysdac extracted too).
 
 The start-up bench now forces SH with TG, since SH gates the PMOS tail. With
 both a supply above VDD's 0 V at the start, ngspice stopped at ff 5 ps into the
@@ -1343,8 +1344,8 @@ carries half of the replica's imbalance, 2.1 uA at tt, and the replica's
 current is unchanged. Seven is the fewest that keeps the trip ratio within
 20% at code 11 at ss; with six the span of IH over the codes widens to 1.5 and
 the ratio at ss leaves the window at both ends. IH(11)/IH(00) is therefore
-10/7, a little under the aim of 1.5. The string's bars went from 33.5 to
-30 um, which puts code 01 at 16.4 uA at tt.
+10/7, a little under the aim of 1.5 (ih_span 1.42 to 1.43 in R5). The
+string's bars went from 33.5 to 29 um, which puts code 01 at 14.1 uA at tt.
 
 The supply stays under 240 uW at tt. Against R3's 235.0 uW (schematic figures
 from ``signoff sim signoff/asdm.toml main --schematic`` at tt in run T1, where
@@ -1395,9 +1396,79 @@ tried, each at ss and tt:
 2. The units and the diode at four times their area (5/4 fingers), and the replica at 4.5 times: no change (1.30 and 1.29).
 3. The string's mirrors (hysdac's XM1 to XM4 and the bias block's NH diode) at four times their area: the spread at ss fell to 1.23, but the longer devices moved IH by 20% at tt and 27% at ff and the ratio of ss over ff rose to 1.79, so it was not kept.
 
-The row holds because code 01 is centred. The design as built gives 1.33 at
-ss against the aim of 1.25 (run R4), and that aim stays listed. The
-test-mode code at ss keeps its floor of 10 (run R4).
+Run R4, the release run one tree before R5, then read up to 161.3 mV at ss
+with the drawn trigger, one sample over the row. The string's bars went from 30
+to 29 um, which lowers IH by about 3% at every corner and puts code 01 at 91.9,
+112.1 and 132.2 mV (ff, tt, ss) in R5, with the ten samples inside 82.5 to
+154.7 mV. The spread, largest over smallest, is 1.25 (tt), 1.33 (ss) and 1.20
+(ff) in R5, against the aim of 1.25, and that aim stays listed, as does the
+plan's 95 mV at ff, which this centring gives up. The test-mode code at ss
+keeps its floor of 10 (run R5).
+
+Feedback units for the replica ratio
+------------------------------------
+
+The plain-threshold device in the VCM replica changed the order in which the
+kit's mismatch draws reach every later device, and with that draw the replica
+ratio read -0.51% at ss against 0.5% at mean - 3 sigma. fbsource had not
+changed. Three draws of the same fbsource gave one sigma of 0.116, 0.155 and
+0.121% at ss, so the row's margin was the luck of the draw. Longer cascodes
+(16/4 and 8/2) left it at 0.154% on the same draw, since the cascodes are not
+what mismatches. Six-device unit stacks of 12/20 raised the units' overdrive but
+left PB at 0.09 V at ss and IFB 12% low, so the units keep their W/L and grow in
+area: five 15/20 devices a unit (1,500 um2), the bias block's two PB stacks
+alike, and the replica mirror at eight 16/20 devices a side (2,560 um2). On
+their draw in R5 one sigma is 0.099, 0.109 and 0.090% (tt, ss, ff), and the row
+reads -0.35 to 0.31% at ss.
+
+The units' gates now hold about 60 pF, so XS5, which pulls PB down after a
+supply step, is three times wider. The start-up row reads 17.7, 18.3 and 17.2 us
+(tt, ss, ff) in R5, against 14.1 to 14.5 us with the smaller units. The planted
+fault short_replica_stack follows the longer stack: the stack loses one of its
+eight devices, so IREP runs 14% high.
+
+An edge decided before a code step
+----------------------------------
+
+R4 also failed the first-interval row at ff, at 16.4%. The step from 00 to 10
+came 2.5 ns before an OUT edge that the quantizer had already decided at 00, and
+the interval after that edge ran from 00's threshold to 10's. The hyschange
+bench now leaves out, on a step up, an edge within 10 ns of the step, twice the
+delay row, as it already left out an edge within 30 ns of a step down. An early
+edge 15 ns after a step up is still judged (tests/test_modes.py). R5 reads 0.11,
+0.04 and 0.11% (tt, ss, ff).
+
+Crossing corners after the lower trip was mended
+------------------------------------------------
+
+Run X3 is ``make crossings`` on the tree of R5 (with ``-j 2``, since the release
+run shared the machine). Every row holds at the four crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst at the crossings
+   * - quantizer delay at 10 mV
+     - 4.30 ns (ff_1v70_85C), against X2's 4.93 ns
+   * - hysteresis at code 01
+     - 81.1 mV (ss_1v70_m20C_rclow) to 143.2 mV (ff_1v90_85C_rchigh)
+   * - trip ratio
+     - 1.172 (ss_1v70_m20C_rclow)
+   * - switching PMOS, rest and trip
+     - 0.209 V (ss_1v70_m20C_rclow)
+   * - hysdac unit Vds
+     - 0.252 V (ss_1v70_m20C_rclow)
+   * - off device
+     - 3.30% (ff_1v70_85C)
+   * - start-up
+     - 18.0 us (ff_1v70_85C)
+   * - carrier
+     - 0.682 MHz (ff_1v90_85C_rchigh) to 1.453 MHz
+
+The delay aim of 4.5 ns now holds at every corner and crossing. The hysteresis
+at ss_1v70_m20C_rclow is 1.1 mV inside the row, and the 95 to 140 mV aim is
+missed at both passive crossings, as expected while dV follows the poly.
 
 Budget of each bench in CI
 --------------------------

@@ -391,6 +391,107 @@ README.
      - hyschange.first_err_pct (row hys_change_first) at the three corners, and
        its known answers in tests/test_modes.py.
 
+Fourth review
+-------------
+
+Cases 38 to 47 are the findings of "Design review of the plan" (sections
+Findings of the landing review and Findings of the review of the revised plan)
+that followed run R3: 38 to 40 on R3's trip tables, 41 to 45 on the plan for the
+lower trip, 46 on the weight row and 47 on whole-circuit runs with mismatch.
+Runs R5 (the release run of this tree), X3 (the crossings), T1 (the tail search)
+and M2 (the mismatch search) are named in the README and the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 22 22 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 38
+     - Serious
+     - At ss the lower trip was made through the tails: VP fell to 1.54 to
+       1.48 V and the switching PMOS kept 137 to 56 mV and 2.0 to 0.68 uA,
+       against 230 mV and 4.7 uA at the upper trip, and the equation read
+       34.6% low at code 11.
+     - The tails respond alike to a rise of TG: a plain-threshold NMOS tail
+       near saturation on TG, the PMOS tail on SH, the ladder's top, and a
+       1 um leg on INN. VP and VN then fall together by about the threshold
+       shift at the lower trip.
+     - Rows trip_ratio (at most 1.2), switching_pmos (at least 0.1 V, rest and
+       trip) and hysteresis_equation, all met in R5; the tail search T1 in the
+       design notes.
+   * - 39
+     - Moderate
+     - The base of 15 units made the select a trim: 118.9 to 147.1 mV over the
+       codes at tt.
+     - N0 = 7 with a two-finger diode, so IH(11)/IH(00) = 10/7. Six units put
+       the trip ratio at ss outside 20% at both ends of the codes.
+     - hyst.ih_span at every corner and the datasheet's code table (R5).
+   * - 40
+     - Minor
+     - The switching-PMOS row read the rest state against 0 V, and passed with
+       9.6 mV at ss.
+     - hyst.b0_min_v is the lesser of the rest and trip overdrives, and the row
+       asks 0.1 V.
+     - Row switching_pmos in R5 and at the crossings in X3.
+   * - 41
+     - Serious
+     - Tails from the mean of B and TG leave the lower trip where it was,
+       since at the trip the mean sits within 0.08 V of TG.
+     - Not taken. The tails stay on the trigger's own nodes, sized so that the
+       rise of TG at the lower trip lowers VP and VN alike.
+     - The trip tables of the hyst bench (VP, VN and ID at each trip) in R5.
+   * - 42
+     - Serious
+     - Bounds that feed TG what they shed from B put IH back through the tails
+       in both states.
+     - The limiters are unchanged: XMCH sheds to VSS and XMCL draws from VDD,
+       and neither feeds TG.
+     - The limiter currents printed at each trip in R5.
+   * - 43
+     - Serious
+     - A base of six units with hysdac's ratios kept would grow the replica and
+       take the supply to about 260 uW.
+     - The units grow through the unit-to-diode ratio (two diode fingers), the
+       replica's current is unchanged, and the VCM replica runs at half its
+       current.
+     - Row power in R5 and the block budget in the design notes.
+   * - 44
+     - Moderate
+     - The 95 to 140 mV aim is narrower than the poly spread of dV and the
+       ladder.
+     - The ladder's bars went from 34 to 42 um, so the limiters carry less of
+       IH at the trips and ss over ff fell from 1.47 to 1.44. dV still follows
+       the poly.
+     - The hysteresis at the three corners in R5 and at the crossings in X3;
+       the missed aim stands in signoff/pending.
+   * - 45
+     - Moderate
+     - A high-poly sense on B and TG would load them with about 19 fF.
+     - No sense was added. The PMOS tail's gate hangs from SH behind the
+       ladder's resistors, and the only new load on TG is the NMOS tail's gate.
+     - Row quantizer_delay in R5 and X3, with the drawn trigger's B and TG at
+       4.1 and 5.4 fF of wiring.
+   * - 46
+     - Minor
+     - hysdac's weight row checks codes, not units, so at N0 = 15 a missing
+       unit read 6.3% and a half unit 3.1%.
+     - With N0 = 7 a missing HYS0 unit reads 12.5% and a half unit 6.3%, both
+       outside 5%.
+     - ``signoff run signoff/hysdac.toml`` with 30 samples a corner in R5.
+   * - 47
+     - Serious
+     - The hysteresis spread by about 20% either way under mismatch, mostly
+       from hysdac, and no row ran it.
+     - The replica pair at three times its area, and code 01 centred for the
+       row. Three resizings of hysdac were tried (design notes); none narrowed
+       the spread without moving IH over the corners.
+     - Row hysteresis_mismatch (10 samples a corner, 80 to 160 mV) in R5; the
+       spread of 1.25 is an aim that stays listed.
+
 Test mode
 ---------
 

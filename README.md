@@ -30,62 +30,57 @@ The figures come from these runs, all on 25 and 26 December 2026:
 
 | run | command | what it simulates |
 |---|---|---|
-| R3 | `signoff run signoff/asdm.toml --release` (verdict SIGNOFF FAIL: the hysteresis equation at ss is the one failed row; every planted fault is caught) | steer, hysdac and schmitt extracted, the other blocks as schematics; the loop model from block runs on that netlist |
-| R2 | the same, before the hyschange deck's second code-00 segment was lengthened and the zero deck given trtol=1 | the two bench failures that led to those fixes (design notes) |
-| A3 | `signoff run` on `signoff/steer.toml`, `schmitt.toml` and `hysdac.toml` (each SIGNOFF PASS) | each drawn block alone, extracted |
-| X2 | `make crossings` | main, startup, ratio, hyst, qdelay and loop at four crossing corners, outside CI |
-| B1, A1 | `signoff sim signoff/asdm.toml` on the eight benches whose step settings changed, at the three corners, with the old and the new settings | the step settings' tolerance table (design notes) |
-| S3, R1, S2, A2, X1, E1, E2 | the runs of the previous tree, with the first hysdac | cited in the design notes and review |
-| S2s | `signoff sim signoff/asdm.toml main --schematic` at the three corners, previous tree | every block as a schematic |
-| M1 | the model bench on the first cut's blocks, in a scratch configuration | the model against the first whole run's carriers (design notes) |
-| H1 | scratch copies of the hyschange deck at ss, probing hysdac's BR, previous tree | the early edge after a step up of the code (design notes) |
-| S1 | the first whole run, all schematic | kept only where a figure was not run again |
-| O1 | `signoff sim signoff/asdm.toml overrange` at the three corners, on the first cut's schematic | over-range, outside CI, not repeated since |
-| F1 | a scratch deck at tt on the schematic blocks, INP held 0.3 V from VCM | the quantizer's current away from its thresholds (design notes) |
+| R5 | `signoff run signoff/asdm.toml --release` (verdict SIGNOFF PASS: every row met, every planted fault caught, the lock passed) | steer, hysdac and schmitt extracted, the other blocks as schematics; the loop model from block runs on that netlist |
+| R4 | the same, one tree earlier | the two failures that led to the last fixes (design notes) |
+| A4 | `signoff run` on `signoff/steer.toml`, `schmitt.toml` and `hysdac.toml` | each drawn block alone, extracted |
+| X3 | `make crossings` (run with `-j 2`) | main, startup, ratio, hyst, qdelay and loop at four crossing corners, outside CI |
+| T1 | the hyst and qdelay benches with `--schematic` on scratch copies of the tree | the search for the trigger's tails (design notes) |
+| M2 | the hystmc bench with one block's mismatch on at a time, at ss | which blocks set the hysteresis spread (design notes) |
+| R3, X2, A3, B1, A1, S3, R1, S2, A2, X1, E1, E2 | the runs of the previous trees | cited in the design notes and review |
+| S2s | `signoff sim signoff/asdm.toml main --schematic` at the three corners, earlier tree | every block as a schematic |
+| M1, H1, S1, O1, F1 | earlier scratch and first-cut runs | kept only where a figure was not run again (design notes) |
 
 Rows with samples show the range over 10 mismatch samples (30 for the replica ratio, mean +/- 3 sigma; 30 for the hysdac weights). Source: extracted means the three drawn blocks extracted and the others as schematics; model means the loop model with parameters from block runs on that netlist.
 
 | row | limit | tt_1v80_27C | ss_1v70_m20C | ff_1v90_85C | source | status |
 |---|---|---|---|---|---|---|
-| duty-cycle error at mid-scale | 1% at tt, 2% | 0.057% | 0.373% | 0.093% | extracted, R3 | met |
-| INL, endpoint fit, 5% to 95% | 0.2% FS | 0.0095% | 0.0054% | 0.0133% | extracted, R3 | met |
-| offset, untrimmed | reported | 0.002% FS | 0.002% FS | 0.051% FS | extracted, R3 | measured |
-| gain error, untrimmed | reported | 0.096% | 0.733% | 0.058% | extracted, R3 | measured |
-| carrier at mid-scale | 0.5 to 2 MHz | 0.853 MHz | 0.707 MHz | 1.203 MHz | extracted, R3 | met |
-| edge skew | 1 ns | -0.070 ns | -0.068 ns | -0.050 ns | extracted, R3 | met |
-| edge skew, schematic | | -0.036 ns | -0.022 ns | -0.027 ns | schematic, S2s | within 0.046 ns of the extracted steer |
-| supply power | 250 uW at tt | 235.0 uW | 163.9 uW | 319.5 uW | extracted, R3 | met at tt |
-| SNDR, -1 dBFS 1 kHz in 10 kHz (stretch 56 dB) | 50 dB | 72.1 dB | 72.3 dB | 70.0 dB | model, R3 | met |
-| model against transistors, mid-scale carrier | 10% | 0.31% | 0.06% | 0.89% | model, R3 | met |
-| test-mode duty, 10 samples | 49 to 51% | 49.99 to 50.09% | 49.98 to 50.10% | 49.99 to 50.09% | extracted, R3 | met |
-| test-mode code, 10 samples | 8 to 32 | 13 to 18 | 10 to 15 | 18 to 23 | extracted, R3 | met |
-| test-mode pass, 10 samples | 1 | 1 | 1 | 1 | extracted, R3 | met |
-| test-mode code from a saturated loop | 8 to 32 | 14 | 12 | 19 | extracted, R3 | met |
-| resettling after TEST falls, 1.9 uA | 2 us | 0.30 us | 0.36 us | 0.21 us | extracted, R3 | met |
-| HYS stepped while running: longest interval against the longer settled half-period | 1.25 | 1.002 | 1.008 | 1.002 | extracted, R3 | met |
-| HYS stepped while running: shortest pulse | 50 ns | 546 ns | 648 ns | 390 ns | extracted, R3 | met |
-| HYS stepped while running: first whole interval against the settled one | 10% | 0.05% | 0.09% | 0.06% | extracted, R3 | met |
-| HYS stepped while running: settled duty error | 2% | 0.060% | 0.374% | 0.095% | extracted, R3 | met |
-| carrier at zero input, photodiode leakage alone | 1.7 kHz | | | 2.35 kHz | extracted, R3 | met at ff only |
-| start-up | 20 us | 14.1 us | 14.5 us | 13.5 us | extracted, R3 | met |
-| replica ratio, 30 samples, mean +/- 3 sigma | +/-0.5% | -0.26 to 0.38% | -0.29 to 0.41% | -0.24 to 0.35% | schematic, R3 | met |
-| hysteresis at code 01 | 80 to 160 mV | 128.1 mV | 138.8 mV | 99.1 mV | extracted, R3 | met |
-| hysteresis equation, worst code | 25% | 3.2% | 34.6% | 12.0% | schematic, R3 | missed at ss |
-| quantizer delay at 10 mV | 5 ns | 3.33 ns | 3.85 ns | 4.10 ns | extracted, R3 | met |
-| two states' IH apart, code 01 | 10% | 0.14% | 0.32% | 0.20% | schematic, R3 | met |
-| switched hysdac units against a fixed one | 5% | 0.04% | 0.06% | 0.03% | schematic, R3 | met |
-| off device against IH, worst code and state | 5% | 0.28% | 0.07% | 3.95% | schematic, R3 | met |
-| least hysdac unit Vds, every code and state | 0.2 V | 0.313 V | 0.212 V | 0.357 V | schematic, R3 | met |
-| least overdrive of the switching PMOS, every code and state | above 0 | 0.287 V | 0.010 V | 0.570 V | schematic, R3 | met |
-| phase margin, 0.5 pF / 5 pF | 45 deg | 84.2 / 79.1 deg | 90.9 / 89.5 deg | 78.0 / 74.3 deg | schematic, R3 | met |
-| input noise, 1 Hz to 10 kHz (stretch) | 0.3 nA | 0.218 nA | 0.199 nA | 0.220 nA | .noise estimate, R3 | met |
-| schmitt alone: delay at 10 mV | 5 ns | 3.30 ns | 3.92 ns | 4.03 ns | extracted, A3 | met |
-| hysdac alone: code weights against (15 + c)/15, 30 samples | 5% | | at most 0.79% over all corners | | extracted, A3 | met |
-| steer alone: net charge into X per cycle | 0.8 fC | | 0.03 to 0.08 fC over all corners | | extracted, A3 | met |
-| controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | | Icarus, R3 | met |
-| controller flow | 0 violations, slack >= 0 | 0 violations; setup 8.94 / 9.72 ns, hold 0.80 / 0.11 ns (slow / fast) | | | OpenROAD, sky130hd, R3 | met |
+| duty-cycle error at mid-scale | 1% at tt, 2% | 0.065% | 0.410% | 0.091% | extracted, R5 | met |
+| INL, endpoint fit, 5% to 95% | 0.2% FS | 0.0074% | 0.0061% | 0.049% | extracted, R5 | met |
+| offset, untrimmed | reported | 0.003% FS | 0.002% FS | -0.005% FS | extracted, R5 | measured |
+| gain error, untrimmed | reported | 0.111% | 0.811% | 0.127% | extracted, R5 | measured |
+| carrier at mid-scale | 0.5 to 2 MHz | 0.966 MHz | 0.736 MHz | 1.299 MHz | extracted, R5 | met |
+| edge skew | 1 ns | -0.067 ns | -0.071 ns | -0.053 ns | extracted, R5 | met |
+| supply power | 250 uW at tt | 229.7 uW | | | extracted, R5 | met |
+| SNDR, -1 dBFS 1 kHz in 10 kHz (stretch 56 dB) | 50 dB | 72.2 dB | 72.9 dB | 69.6 dB | model, R5 | met |
+| model against transistors, mid-scale carrier | 10% | 0.42% | 0.11% | 1.00% | model, R5 | met |
+| test-mode duty, 10 samples | 49 to 51% | 49.92 to 50.08% | 49.90 to 50.09% | 49.93 to 50.08% | extracted, R5 | met |
+| test-mode code, 10 samples | 8 to 32 | 14 to 18 | 10 to 13 | 19 to 22 | extracted, R5 | met |
+| test-mode pass, 10 samples | 1 | 1 | 1 | 1 | extracted, R5 | met |
+| test-mode code from a saturated loop | 8 to 32 | 15 | 11 | 22 | extracted, R5 | met |
+| resettling after TEST falls, 1.9 uA | 2 us | 0.26 us | 0.34 us | 0.19 us | extracted, R5 | met |
+| HYS stepped while running: longest interval against the longer settled half-period | 1.25 | 1.002 | 1.009 | 1.002 | extracted, R5 | met |
+| HYS stepped while running: shortest pulse | 50 ns | 456 ns | 596 ns | 339 ns | extracted, R5 | met |
+| HYS stepped while running: first whole interval against the settled one | 10% | 0.11% | 0.04% | 0.11% | extracted, R5 | met |
+| HYS stepped while running: settled duty error | 2% | 0.093% | 0.414% | 0.114% | extracted, R5 | met |
+| carrier at zero input, photodiode leakage alone | 1.7 kHz | | | 2.54 kHz | extracted, R5 | met at ff only |
+| start-up | 20 us | 17.7 us | 18.3 us | 17.2 us | extracted, R5 | met |
+| replica ratio, 30 samples, mean +/- 3 sigma | +/-0.5% | -0.32 to 0.29% | -0.35 to 0.31% | -0.29 to 0.26% | schematic, R5 | met |
+| hysteresis at code 01 | 80 to 160 mV | 112.1 mV | 132.2 mV | 91.9 mV | extracted, R5 | met |
+| hysteresis at code 01, 10 mismatch samples | 80 to 160 mV | 99.8 to 124.5 mV | 116.0 to 154.7 mV | 82.5 to 99.2 mV | extracted, R5 | met |
+| hysteresis equation, worst code | 25% | 2.0% | 18.8% | 13.4% | schematic, R5 | met |
+| quantizer delay at 10 mV | 5 ns | 3.17 ns | 4.22 ns | 3.72 ns | extracted, R5 | met |
+| switching-PMOS current, lower against upper trip, worst code | 1.2 | 1.113 | 1.164 | 1.079 | schematic, R5 | met |
+| least overdrive of the switching PMOS, rest and trip | 0.1 V | 0.397 V | 0.157 V | 0.645 V | schematic, R5 | met |
+| two states' IH apart, code 01 | 10% | 0.72% | 1.56% | 0.56% | schematic, R5 | met |
+| switched hysdac units against a fixed one | 5% | 0.07% | 0.19% | 0.04% | schematic, R5 | met |
+| off device against IH, worst code and state | 5% | 0.17% | 0.03% | 2.42% | schematic, R5 | met |
+| least hysdac unit Vds, every code and state | 0.2 V | 0.355 V | 0.222 V | 0.449 V | schematic, R5 | met |
+| phase margin, 0.5 pF / 5 pF | 45 deg | 83.0 / 80.5 deg | 94.4 / 89.3 deg | 77.1 / 74.9 deg | schematic, R5 | met |
+| input noise, 1 Hz to 10 kHz (stretch) | 0.3 nA | 0.217 nA | 0.197 nA | 0.219 nA | .noise estimate, R5 | met |
+| controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | | Icarus, R5 | met |
+| controller flow | 0 violations, slack >= 0 | 0 violations; setup 8.94 / 9.72 ns, hold 0.80 / 0.11 ns (slow / fast) | | | OpenROAD, sky130hd, R5 | met |
 
-The hysteresis equation is taken where each state trips, on the schematic blocks. At ss it misses at every code (18.9 to 34.6%), because the INN inverter's PMOS with Q high runs near threshold there, and the row stays open with the analysis in the design notes. The zero-input row runs at ff_1v90_85C alone, since only there does the photodiode's leakage (about 1 nA) give a carrier that a transient run can reach. The TEST-fall figure is taken with TEST falling at the start of the short interval (datasheet, test mode). At the crossings (run X2) every row holds, with the quantizer delay closest to its limit at fast and hot at 1.7 V (4.93 ns); the figures are in `doc/design_notes.rst`. All three drawn blocks are clean in Magic's full rules and the kit's KLayout deck and match in netgen (run A3). The four planted faults of `signoff/asdm.toml` are each caught in R3: a shorted replica mirror stack (replica ratio), a controller that passes on the previous gate's count (logic bench), a slow pull-down in outbuf (edge skew) and the IREF mirror drawn at logic size (SNDR, model). The layout fault of `signoff/steer.toml`, the steer switch gates drawn without their via1, is caught by LVS.
+The quantizer's two trips are made alike: at the lower trip IH enters TG, and the tails let VP and VN fall together by about the threshold shift, so the switching PMOS carries within 17% of its upper-trip current at every code and corner and the hysteresis equation holds at every corner. hysdac's base is N0 = 7 units, so code 11 carries 10/7 of code 00's IH (ih_span 1.42 to 1.43). The zero-input row runs at ff_1v90_85C alone, since only there does the photodiode's leakage (about 1 nA) give a carrier that a transient run can reach. At the crossings (run X3) every row holds, with the quantizer delay at most 4.30 ns (ff_1v70_85C) and the hysteresis at code 01 from 81.1 mV (ss_1v70_m20C_rclow) to 143.2 mV. All three drawn blocks are clean in Magic's full rules and the kit's KLayout deck and match in netgen (run A4). The four planted faults of `signoff/asdm.toml` are each caught in R5: a shorted replica mirror stack (replica ratio), a controller that passes on the previous gate's count (logic bench), a slow pull-down in outbuf (edge skew) and the IREF mirror drawn at logic size (SNDR, model). The layout fault of `signoff/steer.toml`, the steer switch gates drawn without their via1, is caught by LVS.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
