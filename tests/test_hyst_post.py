@@ -84,47 +84,47 @@ def test_least_pmos_overdrive_in_either_state(tmp_path):
         assert figure(lines, "b0_min_v") == pytest.approx(0.035, abs=1e-4)
 
 
-def test_least_overdrive_taken_over_rest_and_trip(tmp_path):
+def rising_sweep_figures(tmp_path, states=None, rows=None):
+    """Figures of the default tables, with the states or trip rows given in their place."""
     supply = read_supply(write(tmp_path, SUPPLY))
     sweep = {code: 0.05 * (code + 1) for code in range(4)}
+    lines, _ = figures(sweep, states or table(10e-6, 10e-6, 1e-7, 2), supply, rows or trips())
+    return lines
+
+
+def test_least_overdrive_taken_over_rest_and_trip(tmp_path):
     rows = trips()
     rows[2][1]["b_v"] = 0.08
-    lines, _ = figures(sweep, table(10e-6, 10e-6, 1e-7, 2), supply, rows)
+    lines = rising_sweep_figures(tmp_path, rows=rows)
     assert figure(lines, "b0_trip_min_v") == pytest.approx(0.08, abs=1e-4)
     assert figure(lines, "b0_rest_min_v") == pytest.approx(0.45, abs=1e-4)
     assert figure(lines, "b0_min_v") == pytest.approx(0.08, abs=1e-4)
 
 
 def test_trip_ratio_larger_over_smaller_in_both_orders(tmp_path):
-    supply = read_supply(write(tmp_path, SUPPLY))
-    sweep = {code: 0.05 * (code + 1) for code in range(4)}
     for upper, lower in ((11e-6, 8e-6), (8e-6, 11e-6)):
         rows = trips()
         rows[1][0]["id_a"], rows[1][1]["id_a"] = upper, lower
         for code in (0, 2, 3):
             rows[code][0]["id_a"], rows[code][1]["id_a"] = 10e-6, 9e-6
-        lines, _ = figures(sweep, table(10e-6, 10e-6, 1e-7, 2), supply, rows)
+        lines = rising_sweep_figures(tmp_path, rows=rows)
         assert figure(lines, "trip_ratio") == pytest.approx(1.375, abs=1e-3)
         assert figure(lines, "trip_ratio01") == pytest.approx(1.375, abs=1e-3)
         assert figure(lines, "trip_ratio11") == pytest.approx(1.111, abs=1e-3)
 
 
 def test_trip_with_no_pmos_current_fails(tmp_path):
-    supply = read_supply(write(tmp_path, SUPPLY))
-    sweep = {code: 0.05 * (code + 1) for code in range(4)}
     rows = trips()
     rows[3][1]["id_a"] = 0.0
     with pytest.raises(ValueError):
-        figures(sweep, table(10e-6, 10e-6, 1e-7, 2), supply, rows)
+        rising_sweep_figures(tmp_path, rows=rows)
 
 
 def test_code_span_of_ih(tmp_path):
-    supply = read_supply(write(tmp_path, SUPPLY))
-    sweep = {code: 0.05 * (code + 1) for code in range(4)}
     states = table(10e-6, 10e-6, 1e-7, 2)
     for row in states[3]:
         row["ih_a"] = 15e-6
-    lines, _ = figures(sweep, states, supply, trips())
+    lines = rising_sweep_figures(tmp_path, states=states)
     assert figure(lines, "ih_span") == pytest.approx(1.5, abs=1e-3)
 
 
