@@ -12,7 +12,6 @@ FEEDBACK_CURRENT = 2e-6
 MERGE = 50e-9  # pins moving within this of each other make one code step
 SETTLED = 3  # last intervals of a kind in a segment that make its settled interval
 AT_ONCE = 30e-9  # an edge this soon after a step down is the quantizer acting at once
-DECIDED = 10e-9  # an edge this soon after any step was decided at the old code (delay row: 5 ns)
 
 
 def code_steps(time, hys1, hys0, vdd):
@@ -56,15 +55,13 @@ def first_interval_error(edges, kinds, step, stop, lower):
     The interval that spans the step is left out, since it lies between the old and new
     half-periods even when the step is clean. On a step that lowers IH, an edge within
     AT_ONCE of the step is the quantizer acting on VINT already past the new threshold,
-    not at it, so the interval after that edge is left out too. On a step up, an edge
-    within DECIDED of the step was already under way through the quantizer at the old
-    code, and is left out likewise. The settled interval of
+    not at it, so the interval after that edge is left out too. The settled interval of
     a kind (OUT high after a rising edge, low after a falling one) is the mean of the
     last SETTLED of that kind before stop.
     """
     inside = (edges > step) & (edges <= stop)
     times, marks = edges[inside], kinds[inside]
-    if len(times) and times[0] - step <= (AT_ONCE if lower else DECIDED):
+    if lower and len(times) and times[0] - step <= AT_ONCE:
         times, marks = times[1:], marks[1:]
     if len(times) < 2:
         raise MeasureError(f"no whole OUT interval after the code step at {step:.4g} s")

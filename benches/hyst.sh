@@ -9,6 +9,7 @@ cd "$SIGNOFF_DIR"
   echo "* hyst sweep: thresholds at the four codes from INP and Q"
   cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"
   echo ".include $root/benches/hyst_rig.spice"
+  echo ".include $root/benches/hyst_triangle.spice"
   cat "$root/benches/hyst_sweep.spice"
 } > sweep.sp
 

@@ -1427,16 +1427,16 @@ supply step, is three times wider. The start-up row reads 17.7, 18.3 and 17.2 us
 fault short_replica_stack follows the longer stack: the stack loses one of its
 eight devices, so IREP runs 14% high.
 
-An edge decided before a code step
-----------------------------------
+A code step just before a decided edge
+--------------------------------------
 
 R4 also failed the first-interval row at ff, at 16.4%. The step from 00 to 10
 came 2.5 ns before an OUT edge that the quantizer had already decided at 00, and
-the interval after that edge ran from 00's threshold to 10's. The hyschange
-bench now leaves out, on a step up, an edge within 10 ns of the step, twice the
-delay row, as it already left out an edge within 30 ns of a step down. An early
-edge 15 ns after a step up is still judged (tests/test_modes.py). R5 reads 0.11,
-0.04 and 0.11% (tt, ss, ff).
+the interval after that edge ran from 00's threshold to 10's. With the string at
+29 um the edges moved, and R5 reads 0.11, 0.04 and 0.11% (tt, ss, ff) with the
+row's check as it was. The check is kept: an edge inside the quantizer's delay
+after a step up still counts as the first edge at the new code, so the row can
+fail again on an unlucky phase. That case stands in signoff/pending.
 
 Crossing corners after the lower trip was mended
 ------------------------------------------------

@@ -314,38 +314,24 @@ def test_a_double_edge_after_a_step_is_caught():
     assert lines["pulse_ratio"] == pytest.approx(5e-9 / (LADDER["00"] / SLOPE), rel=0.1)
 
 
-def early_edge_after_step_up(delay):
-    """Figures of the loop whose first edge after the step to 11 comes delay after it, and that step's edges."""
+def test_an_early_edge_after_a_step_up_is_caught():
+    # The quantizer acts 1 ns after the step to 11, where the ideal loop holds on to 00's ramp.
     step = 13.2e-6
     schedule = [(0.0, "01"), (8.1e-6, "00"), (step, "11")]
     rises, falls = ideal_loop(schedule, 24e-6)
     edges = np.sort(rises + falls)
-    due = edges[edges > step][0]
+    last, due = edges[edges <= step][-1], edges[edges > step][0]
 
     def early(rises, falls):
-        return ([step + delay if t == due else t for t in rises], [step + delay if t == due else t for t in falls])
+        return ([step + 1e-9 if t == due else t for t in rises], [step + 1e-9 if t == due else t for t in falls])
     time, out, hys1, hys0 = hysteresis_wave(schedule, stop=24e-6, edit=early)
-    return dict(hysteresis_figures(time, out, hys1, hys0, VDD, 1e-6)), step, edges
-
-
-def test_an_early_edge_after_a_step_up_is_caught():
-    # The quantizer acts 15 ns after the step to 11, where the ideal loop holds on to 00's ramp.
-    lines, step, edges = early_edge_after_step_up(15e-9)
-    last = edges[edges <= step][-1]
-    assert lines["pulse_ratio"] == pytest.approx((step + 15e-9 - last) / (LADDER["00"] / SLOPE), rel=0.01)
+    lines = dict(hysteresis_figures(time, out, hys1, hys0, VDD, 1e-6))
+    assert lines["pulse_ratio"] == pytest.approx((step + 1e-9 - last) / (LADDER["00"] / SLOPE), rel=0.01)
     assert lines["pulse_ratio"] < 0.9
-    # Past the quantizer's own delay the early edge counts, so the long interval after it is judged.
+    # A step up never skips its first edge, so the long interval after the early one is judged.
     following = edges[edges > step][1]
-    assert lines["first_err_pct"] == pytest.approx(100 * ((following - step - 15e-9) / (LADDER["11"] / SLOPE) - 1),
+    assert lines["first_err_pct"] == pytest.approx(100 * ((following - step - 1e-9) / (LADDER["11"] / SLOPE) - 1),
                                                    rel=0.01)
-
-
-def test_an_edge_decided_before_a_step_up_is_left_out():
-    # An edge 1 ns after the step to 11 was already through most of the quantizer at 00, so the
-    # first whole interval at 11 starts at the edge after it.
-    lines, step, edges = early_edge_after_step_up(1e-9)
-    assert lines["pulse_ratio"] < 0.9
-    assert lines["first_err_pct"] < 1.0
 
 
 def nudge(moves):
