@@ -25,7 +25,7 @@ XM8 VN TG VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 
 
 * HYSTERESIS PAIR
 * Wells on VDD, so the off device's body effect keeps it off at ff.
-XM5 B TG IH VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a low overdrive, so 0.4 V of B - TG steers IH fully
+XM5 B TG IH VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a low overdrive, so the 0.46 V of B - TG at rest (tt) steers IH fully
 XM6 TG B IH VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LOCAL PMOS REFERENCE
