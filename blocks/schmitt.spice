@@ -53,7 +53,15 @@ XMRL GL GL SL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 
 * LIMITERS ON B
 XMCH VSS GH B VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ replica of XMRH: takes IH once B is above SH
-XMCL VDD GL B VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ replica of XMRL: feeds B once B is below SL
+XMCL CL GL B VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ replica of XMRL: feeds B once B is below SL
+
+* LOWER LIMITER SUPPLY
+* With INP far above its threshold, TG rises, the ladder lifts GL, and XMCL would
+* feed B without bound (131 uA at tt with INP on VDD). Its drain therefore takes
+* 16 uA at most, about the limiter's own current just past the upper trip, which
+* also leaves B nearer TG for the next falling edge.
+XP14A CL PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 uA at tt, 14 at ss, 18 at ff
+XP14B CL PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RESTORING STAGE
 * A PMOS pair on B and TG, so DO's high level stays a gate-source drop below

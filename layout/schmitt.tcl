@@ -23,6 +23,7 @@ set sizes {
     XMRL  nfet_01v8_lvt   1     0.5   1
     XMCH  pfet_01v8_lvt   1.25  0.35  1
     XMCL  nfet_01v8_lvt   1.25  0.5   1
+    XP14  pfet_01v8_lvt   16    1     2
     XP13  pfet_01v8_lvt   12    2     1
     XD1   pfet_01v8_lvt   0.5   0.35  1
     XD2   pfet_01v8_lvt   0.5   0.35  1
@@ -394,6 +395,9 @@ set xp11 [strip XP11 0.6 [expr {[dict get $xp12 y1] + 0.3}] {{}}]
 rect poly [expr {[at $xp12 g 0] - 1.0}] [dict get $xp12 y1] [expr {[at $xp12 g 0] + 1.0}] [dict get $xp11 y0]
 set xmrh [strip XMRH [dict get $xmrl x0] [dict get $xp11 y0] t]
 
+# XP14 level with XP12, so its gates take the PR line, and clear of the GH turn past XMRH
+set xp14 [strip XP14 [expr {[dict get $xmrh x1] + 1.02}] [dict get $xp12 y0] {b b}]
+
 # WELL
 set nwell_x0 -2.75
 rect nwell $nwell_x0 [expr {[dict get $p_inner y0] - 0.18}] [expr {[dict get $xm10 x1] + 0.18}] [expr {[dict get $xd12 y1] + 0.18}]
@@ -402,6 +406,8 @@ rect nwell $nwell_x0 [expr {[dict get $xd12 y1] + 0.18}] [expr {[dict get $xm7 x
 rect nwell $nwell_x0 [expr {[dict get $xd12 y1] + 0.18}] [expr {[dict get $xp13 x1] + 0.18}] $y_upper_well
 set y_vdd_top [expr {[dict get $xp11 y1] + 0.55}]
 rect nwell $nwell_x0 $y_upper_well [expr {[dict get $xmrh x1] + 0.18}] [expr {$y_vdd_top + 0.42}]
+set y_xp14_tap [expr {[dict get $xp14 y1] + 0.54}]
+rect nwell [expr {[dict get $xmrh x1] + 0.18}] $y_upper_well [expr {[dict get $xp14 x1] + 0.18}] [expr {$y_xp14_tap + 0.42}]
 
 # SUPPLIES
 # VSS along the bottom and up the right edge, VDD up the left edge and across the top
@@ -443,11 +449,17 @@ wire m1 0.23 $x_vdd $y [at $xm7 c 0] $y
 contact_m1 [at $xm7b c 0] [dict get $xm7b y0] [dict get $xm7b y1]
 wire m1 0.23 $x_vdd $y_vp [at $xm7b c 0] $y_vp
 
+# XP14 sources and tap, joined to the top tap
+tap VDD [dict get $xp14 x0] [expr {$y_xp14_tap - 0.24}] [dict get $xp14 x1] [expr {$y_xp14_tap + 0.24}]
+foreach x [list [at $xp14 c 0] [at $xp14 c 2]] {
+    contact_m1 $x [dict get $xp14 y0] [dict get $xp14 y1]
+    wire m1 0.23 $x [dict get $xp14 y1] $x $y_xp14_tap
+}
+wire m1 0.23 [expr {[dict get $xp11 x1] + 0.2}] $y_vdd_top [at $xp14 c 0] $y_vdd_top
+
 # right side VDD, joined to the left edge in m3
 set x [at $dummy_p_right g 0]
 set x_vdd_right [expr {[dict get $xm10 x1] + 0.34}]
-contact_m1 [at $xmcl c 1] [dict get $xmcl y0] [dict get $xmcl y1]
-wire m1 0.23 [at $xmcl c 1] [dict get $xmcl y1] [at $xmcl c 1] [expr {$y_row_gap + 0.115}]
 mcon_at $x $y_row_gap x
 via1_at $x $y_row_gap x
 wire m2 0.26 $x $y_row_gap $x_vdd_right $y_row_gap
@@ -470,6 +482,18 @@ contact_m1 $x_st [dict get $xd12 y0] [dict get $xd12 y1]
 via1_at $x_st $y
 wire m2 0.26 [at $xp13 c 1] $y $x_st $y
 
+# CL
+# CL runs down in m2 outside the VSS line, which keeps it clear of Q and DO.
+set x_cl [at $xp14 c 1]
+set y_cl [middle $xmcl]
+set y [expr {[dict get $xp14 y0] + 0.3}]
+contact_m1 $x_cl [dict get $xp14 y0] [dict get $xp14 y1]
+via1_at $x_cl $y
+wire m2 0.26 $x_cl $y $x_cl [expr {$y_cl - 0.13}]
+wire m2 0.26 $x_cl $y_cl [at $xmcl c 1] $y_cl
+contact_m1 [at $xmcl c 1] [dict get $xmcl y0] [dict get $xmcl y1]
+via1_at [at $xmcl c 1] $y_cl
+
 # BIAS NETS
 # NB
 set y [dict get $xn11 above]
@@ -491,7 +515,10 @@ wire m2 0.26 $x_pr $y_mirror [at $xn10 c 1] $y_mirror
 wire m1 0.14 $x_pr [expr {min($y_strap, $y_mirror)}] $x_pr [dict get $xp12 below]
 set x [at $xp12 g 0]
 mcon_at $x [dict get $xp12 below] x
-wire m1 0.23 [expr {$x_pr - 0.07}] [dict get $xp12 below] $x [dict get $xp12 below]
+wire m1 0.23 [expr {$x_pr - 0.07}] [dict get $xp12 below] [at $xp14 g 1] [dict get $xp12 below]
+foreach x [dict get $xp14 g] {
+    mcon_at $x [dict get $xp14 below] x
+}
 
 # GH down the right side
 set y [dict get $xmrh above]
