@@ -1,4 +1,4 @@
-* fullscale: supply power at the top of the input range, loop left to rest
+* fullscale: supply power at the top of the input range, from the operating point
 .include ../blocks/asdm.spice
 .param vdd=1.8 cpd=2p iin=2u
 
@@ -7,6 +7,8 @@
 * PHOTOCURRENT
 IPD pd 0 {iin}
 
+* STEP CONTROL
+* trtol=1 as in the main bench, so the error control does not step across a trip.
 .option trtol=1
 
 .control
@@ -14,8 +16,9 @@ set num_threads=1
 save v(vdd) i(vdd) v(out) v(xdut.vint)
 
 * The run starts from the operating point, not from .ic, so a loop that cannot balance
-* its input is found wherever the operating point leaves it. The 4 ns bound is the
-* main bench's, for the same trip.
+* its input is found wherever the operating point leaves it. ngspice reaches that point
+* only through its transient fallback, and the measure starts 30 us later. The 4 ns
+* bound is the main bench's, for the same trip.
 tran 0.5n 60u 0 4n
 
 * a failed measure keeps the old value, so clear each one first

@@ -117,7 +117,7 @@ Electrical characteristics
 
 Conditions unless stated: code 01, Cpd = 2 pF, 1 uA in, normal mode. Typical is
 tt_1v80_27C; minimum and maximum are over the three corners, with the corner in
-parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
+parentheses. Every figure is from run R6 (``signoff run signoff/asdm.toml
 --release``, named in the README) unless the row names another run.
 
 .. list-table::
@@ -131,18 +131,18 @@ parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
      - Source
    * - Duty-cycle error at 1 uA, abs(duty - Iin/Ifb)
      -
-     - 0.065%
-     - 0.410% (ss)
+     - 0.068%
+     - 0.412% (ss)
      - 1% at tt, 2%
      - E
    * - INL, endpoint fit, seven levels 5% to 95%
      -
-     - 0.0074% FS
-     - 0.049% FS (ff)
+     - 0.0097% FS
+     - 0.051% FS (ff)
      - 0.2% FS
      - E
    * - Offset, untrimmed
-     - -0.005% FS (ff)
+     - -0.004% FS (ff)
      - 0.003% FS
      -
      - reported
@@ -154,20 +154,26 @@ parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
      - reported
      - E
    * - Carrier at mid-scale
-     - 0.736 MHz (ss)
-     - 0.966 MHz
-     - 1.299 MHz (ff)
+     - 0.737 MHz (ss)
+     - 0.968 MHz
+     - 1.298 MHz (ff)
      - 0.5 to 2 MHz
      - E
    * - Edge skew, OUT against the ramp kinks of VINT
-     - -0.071 ns (ss)
-     - -0.067 ns
-     - -0.053 ns (ff)
+     - -0.179 ns (ss)
+     - -0.126 ns
+     - -0.113 ns (ff)
      - 1 ns
      - E
    * - Supply power, VDD and IREF
      -
-     - 229.7 uW
+     - 228.6 uW
+     -
+     - 250 uW at tt
+     - E
+   * - Supply power, VDD and IREF, 1.99 and 2 uA in
+     -
+     - 229.4, 226.6 uW
      -
      - 250 uW at tt
      - E
@@ -179,8 +185,8 @@ parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
      - M
    * - Model against transistors, mid-scale carrier
      -
-     - 0.42%
-     - 1.00% (ff)
+     - 0.43%
+     - 0.99% (ff)
      - 10%
      - M against E
    * - Input noise, 1 Hz to 10 kHz, .noise estimate
@@ -190,33 +196,33 @@ parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
      - 0.3 nA (stretch)
      - S
    * - Hysteresis at code 01
-     - 91.9 mV (ff)
+     - 92.2 mV (ff)
      - 112.1 mV
-     - 132.2 mV (ss)
+     - 132.4 mV (ss)
      - 80 to 160 mV
      - E
    * - Hysteresis at code 01, 10 mismatch samples a corner
-     - 82.5 mV (ff)
-     - 99.8 to 124.5 mV
-     - 154.7 mV (ss)
+     - 85.8 mV (ff)
+     - 102.8 to 121.2 mV
+     - 148.9 mV (ss)
      - 80 to 160 mV
      - E
    * - Hysteresis equation against ngspice, worst code
      -
-     - 2.0%
-     - 18.8% (ss)
+     - 1.7%
+     - 18.9% (ss)
      - 25%
      - S
    * - Quantizer delay at 10 mV, worse edge
      -
-     - 3.17 ns
-     - 4.22 ns (ss)
+     - 3.11 ns
+     - 3.65 ns (ff)
      - 5 ns
      - E
    * - Switching-PMOS current at the two trips, larger over smaller, worst code
      -
      - 1.113
-     - 1.164 (ss)
+     - 1.163 (ss)
      - 1.2
      - S
    * - Loop phase margin, Cpd 0.5 and 5 pF
@@ -232,14 +238,14 @@ parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
      - 20 us
      - E
    * - Test-mode duty, 10 mismatch samples a corner
-     - 49.90% (ss)
+     - 49.91% (ss)
      - 49.92 to 50.08%
      - 50.09% (ss)
      - 49 to 51%
      - E
    * - Test-mode code, 10 mismatch samples a corner
      - 10 (ss)
-     - 14 to 18
+     - 14 to 17
      - 22 (ff)
      - 8 to 32
      - E
@@ -262,9 +268,9 @@ parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
      - 2 us
      - E
    * - Shortest OUT pulse after a HYS step, 1 uA
-     - 339 ns (ff)
-     - 456 ns
-     - 596 ns (ss)
+     - 338 ns (ff)
+     - 455 ns
+     - 595 ns (ss)
      - 50 ns
      - E
    * - Longest OUT interval after a HYS step, against the longer settled half-period
@@ -275,8 +281,8 @@ parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
      - E
    * - First whole OUT interval after a HYS step, against the settled one
      -
-     - 0.11%
-     - 0.11% (tt)
+     - 0.03%
+     - 0.11% (ff)
      - 10%
      - E
    * - Carrier at zero input from the photodiode's leakage, ff_1v90_85C
@@ -306,9 +312,9 @@ parentheses. Every figure is from run R5 (``signoff run signoff/asdm.toml
 
 Run O1 is ``signoff sim signoff/asdm.toml overrange`` at the three corners on the
 first cut's schematic, outside CI, since no row of the specification uses it. It
-was not repeated on the drawn quantizer. At the crossing corners (run X3, design
-notes) every row holds, with the quantizer delay at most 4.30 ns (ff_1v70_85C)
-and the hysteresis at code 01 from 81.1 mV (ss_1v70_m20C_rclow) to 143.2 mV
+was not repeated on the drawn quantizer. At the crossing corners (run X4, design
+notes) every row holds, with the quantizer delay at most 4.29 ns (ff_1v70_85C)
+and the hysteresis at code 01 from 81.2 mV (ss_1v70_m20C_rclow) to 143.2 mV
 (ff_1v90_85C_rchigh).
 
 Hysteresis codes
@@ -323,30 +329,30 @@ Hysteresis codes
      - Carrier at 1 uA, tt / ss / ff
    * - 00
      - 7
-     - 97.6 / 115.6 / 80.2 mV
-     - 1.095 / 0.832 / 1.472 MHz
+     - 97.6 / 115.6 / 79.5 mV
+     - 1.097 / 0.834 / 1.472 MHz
    * - 01 (default)
      - 8
-     - 112.1 / 132.2 / 91.9 mV
-     - 0.966 / 0.736 / 1.298 MHz
+     - 112.1 / 132.4 / 92.2 mV
+     - 0.968 / 0.737 / 1.299 MHz
    * - 10
      - 9
-     - 126.6 / 149.1 / 103.8 mV
-     - 0.865 / 0.658 / 1.164 MHz
+     - 126.6 / 148.7 / 104.1 mV
+     - 0.865 / 0.660 / 1.165 MHz
    * - 11
      - 10
-     - 141.2 / 166.7 / 115.8 mV
-     - 0.781 / 0.594 / 1.057 MHz
+     - 141.2 / 166.5 / 115.8 mV
+     - 0.782 / 0.595 / 1.057 MHz
 
 hysdac gives IH = Iu (7 + HYS0 + 2 HYS1), so code 11 carries 10/7 of code 00's
 IH and the carrier follows it. Seven base units are the fewest that keep the
 quantizer's two trips within 20% of each other at every code at ss_1v70_m20C;
 there the switching PMOS keeps 157 mV of overdrive and the hysdac units 0.22 V
-of Vds at code 11 (hyst bench, run R5).
+of Vds at code 11 (hyst bench, run R6).
 
-Hysteresis is taken on VINT through the extracted quantizer (hyst bench, run R5,
+Hysteresis is taken on VINT through the extracted quantizer (hyst bench, run R6,
 E); the carriers come from the settled half-periods of the hyschange bench (run
-R5, E).
+R6, E).
 
 The code may change while the loop runs. Every unit's gate stays on hysdac's
 common gate, and a code step only steers the switched units' drains between IH
@@ -395,21 +401,21 @@ that signoff gives at each corner:
      - 72.9 dB, 11.3 MHz
      - 72.6 dB, 10.9 MHz
    * - Rise delay at 0.1 and 1 uA into 4.2 pF
-     - 16.1, 8.5 ns
-     - 20.4, 10.4 ns
-     - 17.3, 8.9 ns
+     - 16.1, 8.4 ns
+     - 20.2, 10.4 ns
+     - 17.2, 8.9 ns
    * - Fall delay at 0.1 and 1 uA into 4.2 pF
-     - 11.6, 7.0 ns
-     - 12.2, 8.1 ns
-     - 12.4, 7.1 ns
+     - 10.5, 6.5 ns
+     - 10.3, 7.0 ns
+     - 12.3, 7.1 ns
    * - Noise in 1 Hz to 10 kHz, from the spectrum
      - 0.206 nA
      - 0.187 nA
      - 0.208 nA
    * - Mid-scale carrier, model and own transistor run
-     - 0.962, 0.966 MHz
-     - 0.735, 0.735 MHz
-     - 1.286, 1.299 MHz
+     - 0.963, 0.967 MHz
+     - 0.736, 0.737 MHz
+     - 1.286, 1.298 MHz
 
 The delays run from the static thresholds, so they include the time that each
 ramp takes to carry VINT past the threshold that it overdrives.
@@ -455,7 +461,7 @@ waits up to 5.9 us (tt) for the loop's own next edge on the 0.1 uA ramp, which
 is not a recovery and is not counted.
 
 At zero input the photodiode's own leakage drives the loop, about 1 nA at
-ff_1v90_85C, and gives a 2.54 kHz carrier (zero bench, run R5). At tt the leakage is near
+ff_1v90_85C, and gives a 2.54 kHz carrier (zero bench, run R6). At tt the leakage is near
 5 pA, too slow a carrier to simulate, and no figure is given.
 
 Open items
@@ -478,42 +484,42 @@ Plots
 
 .. image:: plots/duty_error.png
 
-Duty minus input against input at each corner (inl bench, run R5, E). The slope
+Duty minus input against input at each corner (inl bench, run R6, E). The slope
 is the untrimmed gain error; the endpoint line takes it out and leaves at most
-0.0133% FS.
+0.051% FS (ff).
 
 .. image:: plots/carrier.png
 
-Carrier against input at each corner (inl bench, run R5, E).
+Carrier against input at each corner (inl bench, run R6, E).
 
 .. image:: plots/hysteresis.png
 
-Hysteresis against code at each corner (hyst bench, run R5, E).
+Hysteresis against code at each corner (hyst bench, run R6, E).
 
 .. image:: plots/model_spectrum.png
 
 Model output spectrum for a -1 dBFS 1 kHz sine at tt_1v80_27C (model bench, run
-R5, M).
+R6, M).
 
 .. image:: plots/loop_gain.png
 
 Integrator loop gain and phase at each corner and both photodiode
-capacitances (loop bench, run R5, S).
+capacitances (loop bench, run R6, S).
 
 .. image:: plots/startup.png
 
-Start-up from a 10 us supply ramp at tt_1v80_27C (startup bench, run R5, E).
+Start-up from a 10 us supply ramp at tt_1v80_27C (startup bench, run R6, E).
 
 .. image:: plots/testmode_code.png
 
 Test-mode code over 10 mismatch samples a corner, with the 8 to 32 window
-(testmode bench, run R5, E).
+(testmode bench, run R6, E).
 
 .. image:: plots/main_waveform.png
 
-VINT and OUT at mid-scale, tt_1v80_27C (main bench, run R5, E).
+VINT and OUT at mid-scale, tt_1v80_27C (main bench, run R6, E).
 
-All eight are drawn by ``python3 doc/plots/make_plots.py build/signoff/asdm R5``
+All eight are drawn by ``python3 doc/plots/make_plots.py build/signoff/asdm R6``
 from the run folders that the run leaves.
 
 Layout
@@ -521,7 +527,8 @@ Layout
 
 Three blocks are drawn in Magic with the kit's device procedures, one Tcl script
 each in layout/, and are clean in Magic's full rules and the kit's KLayout deck
-and match their schematics in netgen (run A4).
+and match their schematics in netgen (run A5 for schmitt, A4 for hysdac and
+steer).
 
 .. list-table::
    :header-rows: 1
@@ -529,11 +536,11 @@ and match their schematics in netgen (run A4).
    * - Block
      - Size
      - Wiring capacitance
-     - Own row (run A4)
+     - Own row (runs A5 and A4)
    * - schmitt
-     - 16.4 x 51.8 um
-     - 67.1 fF (B 4.1 fF, TG 5.4 fF)
-     - delay at 10 mV, with hysdac as a schematic: 3.11, 4.57, 3.54 ns (tt, ss, ff), at most 5 ns
+     - 18.5 x 51.8 um
+     - 77.7 fF (B 4.0 fF, TG 5.4 fF)
+     - delay at 10 mV, with hysdac as a schematic: 3.10, 3.60, 3.57 ns (tt, ss, ff), at most 5 ns
    * - hysdac
      - 64.5 x 15.1 um
      - 132.8 fF (IH 6.4 fF)
@@ -543,14 +550,15 @@ and match their schematics in netgen (run A4).
      - 34.9 fF
      - net charge into X per cycle: 0.03 to 0.08 fC, at most 0.8 fC
 
-The wiring capacitances of B, TG and IH are from the extractions made while
-drawing (``signoff extract``, run L1), the totals from A4.
+The wiring capacitances of B, TG and IH are from ``signoff extract`` on the drawn
+blocks (schmitt after A5, IH in run L1), the totals from A5 and A4.
 
 The quantizer's input inverters are a common-centroid cross-quad with dummies,
 the hysteresis pair is mirrored about its IH node, and the limiter ladder's
 eight 42 um poly bars stand beside the core and set the cell's height. The PMOS
 tail takes its gate from the ladder's top, SH, by a line over the bias column,
-so it never runs beside B. The hysdac units and their diode stand in two rows,
+so it never runs beside B. XP14, which feeds the lower limiter, stands beside
+the bias column, and its drain CL runs down the right edge in m2. The hysdac units and their diode stand in two rows,
 each mirrored about its middle with dummies at the ends, and IH runs on a
 narrow track between the rows, away from the units' common gate. The steer
 switch pair is mirrored about its common node IFB.

@@ -310,9 +310,12 @@ Limiter current far from the trip point
 A limiter holds B while the input inverter pulls against it, so the quantizer's
 current grows with the input's distance from the threshold. In run F1 (a scratch
 deck at tt on the schematic blocks, INP held 0.3 V above VCM, at VCM, and 0.3 V
-below) the quantizer drew 77, 36 and 50 uA. In the loop VINT stays within the
-hysteresis of VCM, so this matters only while VINT is railed, at start-up and
-over range.
+below) the quantizer drew 77, 36 and 50 uA. VINT stays above the window
+whenever the photocurrent exceeds IFB, which happens inside the input range, so
+the lower limiter's supply is now bounded (see Supply power at full scale).
+VINT falls only while IFB is on, and IFB turns off at the lower threshold, so
+no input in range holds VINT below the window, where the upper limiter works
+against the INP inverter.
 
 Crossing corners
 ----------------
@@ -1469,6 +1472,86 @@ run shared the machine). Every row holds at the four crossings:
 The delay aim of 4.5 ns now holds at every corner and crossing. The hysteresis
 at ss_1v70_m20C_rclow is 1.1 mV inside the row, and the 95 to 140 mV aim is
 missed at both passive crossings, as expected while dV follows the poly.
+
+Supply power at full scale
+--------------------------
+
+IFB sits a little below 2 uA (1.998 uA at tt and 1.984 uA at ss in the model
+bench's rig, run R6), so a photocurrent between IFB and 2 uA is more than the loop can
+balance. OUT then stays high, VINT runs to 1.789 V and X falls onto inswap's
+clamp. Only the main bench, at 1 uA, read the supply, and on the tree of run R5
+the fullscale bench read 420.1 uW at tt with 2 uA in, against the 250 uW row.
+
+The quantizer drew the difference. With INP above the upper threshold, B sits
+low and XMCL feeds it against the INP inverter's NMOS. That current returns
+through XM8, so VN rises, the INN inverter's NMOS weakens and TG rises. The
+ladder floats on TG, so GL rises with it and XMCL feeds more. In run P1 (scratch
+copies of the tree, schematic, code 01, tt) a sweep of INP read XMCL at 10 uA
+with INP at VCM and Q high, 29.5 uA at 1.0 V and 131 uA with INP on VDD, where
+the quantizer drew 146.7 uA against 37 to 52 uA between the thresholds.
+
+XMCL's drain is now its own net CL, fed from VDD by XP14, two 8/1 fingers gated
+by PR. XP14 passes at most 16.0, 13.8 and 18.4 uA (tt, ss, ff), which is about
+the limiter's own current just past the upper trip, and follows it over the
+corners. The limiter carries 0.8 to 3.1 uA at the lower trip (hyst bench, run
+R6), so the hysteresis moves by less than 1 mV. Run P1 chose the size, with the falling edge of the qdelay bench
+on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMCL's supply
+     - Most current, tt / ss / ff
+     - Falling edge at 10 mV, tt / ss / ff
+     - Supply at 2 uA, tt
+   * - VDD, as in R5
+     - not bounded
+     - 2.03 / 2.90 / 2.09 ns
+     - 420.1 uW
+   * - one 10/2 finger
+     - 4.0 / 3.3 / 4.8 uA
+     - 3.64 / 3.86 / 4.27 ns
+     - 206.4 uW
+   * - three 10/2 fingers
+     - 12.0 / 10.0 / 14.4 uA
+     - 2.47 / 2.78 / 2.50 ns
+     - 219.9 uW
+   * - two 8/1 fingers (built)
+     - 16.0 / 13.8 / 18.4 uA
+     - 1.91 / 2.09 / 1.98 ns
+     - 226.6 uW
+   * - two 10/1 fingers
+     - 20.0 / 17.3 / 22.9 uA
+     - 1.67 / 2.81 / 1.75 ns
+     - 233.3 uW
+   * - three 10/1 fingers
+     - 29.8 / 25.7 / 34.1 uA
+     - 2.05 / 2.93 / 2.09 ns
+     - 249.7 uW
+
+The qdelay bench holds INP 100 mV above the lower threshold before its falling
+step, where the limiter needs 13.8 to 25.0 uA (ss to ff), so a supply well
+below that leaves B far under TG and slows the edge. With the built size B
+rests 0.24 V lower there than before (0.31 against 0.55 V at tt), yet in a
+scratch run of the qdelay bench it reached TG sooner after the step. The rising
+edge did not move.
+
+The drawn trigger places XP14 as one strip of two fingers beside XMRH, with CL
+in m2 outside the VSS line, away from B, TG and Q. The cell grew to 18.5 by
+51.8 um. In run R6 the fullscale bench reads 226.6 uW at 2 uA and 229.4 uW at
+1.99 uA, where the operating point leaves VINT above the window and it returns
+at (IFB - Iin)/C, and the row power_full_scale holds both to 250 uW. The main
+bench reads 228.6 uW at 1 uA. The quantizer delay fell to 3.11, 3.59 and 3.65
+ns (tt, ss, ff, extracted), against 3.17, 4.22 and 3.72 ns in R5. The edge skew
+moved from -0.07 to between -0.11 and -0.18 ns, and the INL at ff from 0.049 to
+0.051% FS.
+
+Run X4 is ``make crossings`` on the same tree. Every row holds at the four
+crossings: the quantizer delay is at most 4.29 ns (ff_1v70_85C, the rising
+edge), the hysteresis at code 01 runs from 81.2 to 143.2 mV, the trip ratio is
+at most 1.171, the switching PMOS keeps 0.209 V, the hysdac units 0.252 V, the
+off device carries at most 3.30% of IH, start-up takes at most 17.98 us and the
+carrier runs from 0.682 to 1.455 MHz.
 
 Budget of each bench in CI
 --------------------------

@@ -398,6 +398,7 @@ Cases 38 to 47 are the findings of "Design review of the plan" (sections
 Findings of the landing review and Findings of the review of the revised plan)
 that followed run R3: 38 to 40 on R3's trip tables, 41 to 45 on the plan for the
 lower trip, 46 on the weight row and 47 on whole-circuit runs with mismatch.
+Case 48 came from a full-scale run on the tree of R5.
 Runs R5 (the release run of this tree), X3 (the crossings), T1 (the tail search)
 and M2 (the mismatch search) are named in the README and the design notes.
 
@@ -491,6 +492,12 @@ and M2 (the mismatch search) are named in the README and the design notes.
        the spread without moving IH over the corners.
      - Row hysteresis_mismatch (10 samples a corner, 80 to 160 mV) in R5; the
        spread of 1.25 is an aim that stays listed.
+   * - 48
+     - Serious
+     - With 2 uA in, VINT railed, since IFB is below 2 uA, and XMCL fed B
+       without bound: 420 uW.
+     - XMCL's drain is fed by a 16 uA PMOS from PR.
+     - Row power_full_scale: 229.4 uW in R6.
 
 Test mode
 ---------
