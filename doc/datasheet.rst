@@ -46,10 +46,15 @@ Pins
    * - TEST
      - input
      - 1 selects the replica and runs the controller, 0 clears the controller;
-       must be low for 3 running clocks before every rise of TEST
+       must be low for 3 running clocks before every rise of TEST. After
+       power-up the first gate falls in the loop's start-up, and its code
+       fails. Read CODE and PASS from the second gate, at least 707 clocks
+       after TEST rises.
    * - CLK
      - input
-     - 16 MHz, controller only
+     - 16 MHz, controller only; may stop while TEST is low, but 3 running
+       clocks with TEST low are still needed before TEST rises, and CODE and
+       PASS clear only on running clocks
    * - LIM_LO[5:0], LIM_HI[5:0]
      - input
      - inclusive pass window on CODE
@@ -165,13 +170,14 @@ parentheses. Every figure is from run R6 (``signoff run signoff/asdm.toml
      - -0.113 ns (ff)
      - 1 ns
      - E
-   * - Supply power, VDD and IREF
+   * - Supply power of the analog blocks and IREF, without the controller and
+       CLK
      -
      - 228.6 uW
      -
      - 250 uW at tt
      - E
-   * - Supply power, VDD and IREF, 1.99 and 2 uA in
+   * - The same, 1.99 and 2 uA in (fullscale bench)
      -
      - 229.4, 226.6 uW
      -
@@ -201,11 +207,12 @@ parentheses. Every figure is from run R6 (``signoff run signoff/asdm.toml
      - 132.4 mV (ss)
      - 80 to 160 mV
      - E
-   * - Hysteresis at code 01, 10 mismatch samples a corner
+   * - Hysteresis at code 01, 10 mismatch samples a corner, recorded; other
+       mismatch draws exceed 160 mV at ss_1v70_m20C
      - 85.8 mV (ff)
      - 102.8 to 121.2 mV
      - 148.9 mV (ss)
-     - 80 to 160 mV
+     - none
      - E
    * - Hysteresis equation against ngspice, worst code
      -
@@ -231,7 +238,10 @@ parentheses. Every figure is from run R6 (``signoff run signoff/asdm.toml
      - 94.4 deg (ss, 0.5 pF)
      - 45 deg
      - S
-   * - Start-up, worse of supply ramp and forced dead state
+   * - Start-up, with 2 uA into IREF from the start of the supply ramp: from
+       the start of a 10 us ramp, or of a forced dead state, until every
+       carrier period is within 10% of the final one, the worse case. A
+       reference that comes up with the supply starts the loop later.
      - 17.2 us (ff)
      - 17.7 us
      - 18.3 us (ss)
@@ -451,7 +461,10 @@ A tester applies:
 2. LIM_LO = 8 and LIM_HI = 32 (or a narrower window of its own).
 3. TEST high. The photodiode may stay lit.
 4. After at least 451 clocks (28.2 us), read CODE and PASS. They are refreshed at
-   the end of every further 256-clock gate while TEST stays high.
+   the end of every further 256-clock gate while TEST stays high. After
+   power-up the first gate falls in the loop's start-up, and its code fails.
+   Read CODE and PASS from the second gate, at least 707 clocks after TEST
+   rises.
 5. TEST low. The controller clears within 3 clocks, and the loop is back on the
    photodiode within 0.34 us (worst corner, testfall bench).
 
@@ -469,12 +482,13 @@ Open items
 
 These stand in signoff/pending, each with its best figure:
 
-- The spread of the hysteresis at code 01 over 10 mismatch samples is 1.25
-  (tt), 1.33 (ss) and 1.20 (ff) against the plan's aim of 1.25; the row of 80
-  to 160 mV holds in every sample (run R5).
-- The hysteresis at code 01 is 91.9 mV at ff against the plan's 95 to 140 mV,
-  because code 01 is centred so that the mismatch row holds at ss; at the
-  crossings it runs from 81.1 to 143.2 mV (run X3).
+- The spread of the hysteresis at code 01 over 300 mismatch samples at ss is
+  1.51 (108.0 to 163.6 mV, run M3) against the plan's aim of 1.25, and other
+  mismatch draws exceed 160 mV at ss_1v70_m20C (2 of those 300). The 10
+  fixed-seed samples of run R6 read 1.18 (tt), 1.24 (ss) and 1.13 (ff).
+- The hysteresis at code 01 is 92.2 mV at ff against the plan's 95 to 140 mV,
+  because code 01 is centred for the mismatch samples at ss; at the crossings
+  it runs from 81.2 to 143.2 mV (run X4).
 - IH(11)/IH(00) is 10/7 against the plan's aim of 1.5.
 - The plan's budgets for hysdac's current (12 uA), power (225 uW) and the
   over-range clamp are missed, all within the specification's rows.

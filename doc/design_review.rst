@@ -525,3 +525,8 @@ Test mode
      - TEST must be low for three running clocks before every rise of TEST,
        not only after power-up (pin table).
      - tests/cases/ctrl_cosim.sp, the stopped-clock case.
+   * - T3
+     - TEST raised 4 clocks after a 1 us supply ramp: the first gate fell in
+       start-up, CODE 3 to 7, PASS 0.
+     - Read CODE and PASS from the second gate, 707 clocks after TEST rises.
+     - Datasheet pin table; not simulated here.

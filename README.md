@@ -37,6 +37,7 @@ The figures come from these runs, all on 25 and 26 December 2026:
 | X4 | `make crossings` | main, startup, ratio, hyst, qdelay and loop at four crossing corners, outside CI |
 | P1 | scratch decks and the qdelay and fullscale benches with `--schematic` on scratch copies of the tree | the search for the lower limiter's supply (design notes) |
 | T1 | the hyst and qdelay benches with `--schematic` on scratch copies of the tree | the search for the trigger's tails (design notes) |
+| M3 | `signoff sim signoff/asdm.toml hystmc --corner ss_1v70_m20C --samples 300` | the hysteresis at code 01 over 300 mismatch draws: 108.0 to 163.6 mV, mean 133.1 mV, sigma 11.0 mV, 2 draws above 160 mV |
 | M2 | the hystmc bench with one block's mismatch on at a time, at ss | which blocks set the hysteresis spread (design notes) |
 | X3, R3, X2, A3, B1, A1, S3, R1, S2, A2, X1, E1, E2 | the runs of the previous trees | cited in the design notes and review |
 | S2s | `signoff sim signoff/asdm.toml main --schematic` at the three corners, earlier tree | every block as a schematic |
@@ -52,8 +53,8 @@ Rows with samples show the range over 10 mismatch samples (30 for the replica ra
 | gain error, untrimmed | reported | 0.111% | 0.811% | 0.124% | extracted, R6 | measured |
 | carrier at mid-scale | 0.5 to 2 MHz | 0.968 MHz | 0.737 MHz | 1.298 MHz | extracted, R6 | met |
 | edge skew | 1 ns | -0.126 ns | -0.179 ns | -0.113 ns | extracted, R6 | met |
-| supply power, 1 uA | 250 uW at tt | 228.6 uW | | | extracted, R6 | met |
-| supply power, 1.99 and 2 uA | 250 uW at tt | 229.4 and 226.6 uW | | | extracted, R6 | met |
+| supply power of the analog blocks and IREF, without the controller and CLK, 1 uA | 250 uW at tt | 228.6 uW | | | extracted, R6 | met |
+| the same, 1.99 and 2 uA | 250 uW at tt | 229.4 and 226.6 uW | | | extracted, R6 | met |
 | SNDR, -1 dBFS 1 kHz in 10 kHz (stretch 56 dB) | 50 dB | 72.2 dB | 72.9 dB | 69.6 dB | model, R6 | met |
 | model against transistors, mid-scale carrier | 10% | 0.43% | 0.13% | 0.99% | model, R6 | met |
 | test-mode duty, 10 samples | 49 to 51% | 49.92 to 50.08% | 49.91 to 50.09% | 49.92 to 50.08% | extracted, R6 | met |
@@ -66,10 +67,10 @@ Rows with samples show the range over 10 mismatch samples (30 for the replica ra
 | HYS stepped while running: first whole interval against the settled one | 10% | 0.03% | 0.03% | 0.11% | extracted, R6 | met |
 | HYS stepped while running: settled duty error | 2% | 0.068% | 0.414% | 0.097% | extracted, R6 | met |
 | carrier at zero input, photodiode leakage alone | 1.7 kHz | | | 2.54 kHz | extracted, R6 | met at ff only |
-| start-up | 20 us | 17.7 us | 18.3 us | 17.2 us | extracted, R6 | met |
+| start-up, 2 uA into IREF from the start of the supply ramp, until every carrier period is within 10% of the final one | 20 us | 17.7 us | 18.3 us | 17.2 us | extracted, R6 | met |
 | replica ratio, 30 samples, mean +/- 3 sigma | +/-0.5% | -0.32 to 0.29% | -0.35 to 0.31% | -0.29 to 0.26% | schematic, R6 | met |
 | hysteresis at code 01 | 80 to 160 mV | 112.1 mV | 132.4 mV | 92.2 mV | extracted, R6 | met |
-| hysteresis at code 01, 10 mismatch samples | 80 to 160 mV | 102.8 to 121.2 mV | 120.4 to 148.9 mV | 85.8 to 97.2 mV | extracted, R6 | met |
+| hysteresis at code 01, 10 mismatch samples | none | 102.8 to 121.2 mV | 120.4 to 148.9 mV | 85.8 to 97.2 mV | extracted, R6 | recorded; other mismatch draws exceed 160 mV at ss_1v70_m20C |
 | hysteresis equation, worst code | 25% | 1.7% | 18.9% | 14.2% | schematic, R6 | met |
 | quantizer delay at 10 mV | 5 ns | 3.11 ns | 3.59 ns | 3.65 ns | extracted, R6 | met |
 | switching-PMOS current, lower against upper trip, worst code | 1.2 | 1.113 | 1.163 | 1.079 | schematic, R6 | met |
@@ -83,7 +84,7 @@ Rows with samples show the range over 10 mismatch samples (30 for the replica ra
 | controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | | Icarus, R6 | met |
 | controller flow | 0 violations, slack >= 0 | 0 violations; setup 8.94 / 9.72 ns, hold 0.80 / 0.11 ns (slow / fast) | | | OpenROAD, sky130hd, R6 | met |
 
-The quantizer's two trips are made alike: at the lower trip IH enters TG, and the tails let VP and VN fall together by about the threshold shift, so the switching PMOS carries within 17% of its upper-trip current at every code and corner and the hysteresis equation holds at every corner. hysdac's base is N0 = 7 units, so code 11 carries 10/7 of code 00's IH (ih_span 1.42 to 1.43). The zero-input row runs at ff_1v90_85C alone, since only there does the photodiode's leakage (about 1 nA) give a carrier that a transient run can reach. At the crossings (run X4) every row holds, with the quantizer delay at most 4.29 ns (ff_1v70_85C) and the hysteresis at code 01 from 81.2 mV (ss_1v70_m20C_rclow) to 143.2 mV. All three drawn blocks are clean in Magic's full rules and the kit's KLayout deck and match in netgen (run A5 for schmitt, A4 for hysdac and steer). The four planted faults of `signoff/asdm.toml` are each caught in R6: a shorted replica mirror stack (replica ratio), a controller that passes on the previous gate's count (logic bench), a slow pull-down in outbuf (edge skew) and the IREF mirror drawn at logic size (SNDR, model). The layout fault of `signoff/steer.toml`, the steer switch gates drawn without their via1, is caught by LVS.
+The quantizer's two trips are made alike: at the lower trip IH enters TG, and the tails let VP and VN fall together by about the threshold shift, so the switching PMOS carries within 17% of its upper-trip current at every code and corner and the hysteresis equation holds at every corner. hysdac's base is N0 = 7 units, so code 11 carries 10/7 of code 00's IH (ih_span 1.42 to 1.43). The project's row hysteresis_mismatch in `signoff/asdm.toml` holds the ten fixed-seed samples to 80 to 160 mV, which does not bound other draws (run M3). The zero-input row runs at ff_1v90_85C alone, since only there does the photodiode's leakage (about 1 nA) give a carrier that a transient run can reach. At the crossings (run X4) every row holds, with the quantizer delay at most 4.29 ns (ff_1v70_85C) and the hysteresis at code 01 from 81.2 mV (ss_1v70_m20C_rclow) to 143.2 mV. All three drawn blocks are clean in Magic's full rules and the kit's KLayout deck and match in netgen (run A5 for schmitt, A4 for hysdac and steer). The four planted faults of `signoff/asdm.toml` are each caught in R6: a shorted replica mirror stack (replica ratio), a controller that passes on the previous gate's count (logic bench), a slow pull-down in outbuf (edge skew) and the IREF mirror drawn at logic size (SNDR, model). The layout fault of `signoff/steer.toml`, the steer switch gates drawn without their via1, is caught by LVS.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
