@@ -58,8 +58,7 @@ XMCL CL GL B VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd
 * LOWER LIMITER SUPPLY
 * With INP far above its threshold, TG rises, the ladder lifts GL, and XMCL would
 * feed B without bound (131 uA at tt with INP on VDD). Its drain therefore takes
-* 16 uA at most, about the limiter's own current just past the upper trip, which
-* also leaves B nearer TG for the next falling edge.
+* 16 uA at most, about the limiter's own current just past the upper trip.
 XP14A CL PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 uA at tt, 14 at ss, 18 at ff
 XP14B CL PR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
