@@ -1487,8 +1487,10 @@ low and XMCL feeds it against the INP inverter's NMOS. That current returns
 through XM8, so VN rises, the INN inverter's NMOS weakens and TG rises. The
 ladder floats on TG, so GL rises with it and XMCL feeds more. In run P1 (scratch
 copies of the tree, schematic, code 01, tt) a sweep of INP read XMCL at 10 uA
-with INP at VCM and Q high, 29.5 uA at 1.0 V and 131 uA with INP on VDD, where
-the quantizer drew 146.7 uA against 37 to 52 uA between the thresholds.
+with INP at 0.9 V (VCM is 0.91 V) and Q high, 29.5 uA at 1.0 V and 131 uA with
+INP on VDD, where the quantizer drew 146.7 uA against 37 to 52 uA between the
+thresholds. With 2 uA in, X sits at 0.553 V (a scratch copy of the fullscale
+bench at tt, with the trigger drawn as built).
 
 XMCL's drain is now its own net CL, fed from VDD by XP14, two 8/1 fingers gated
 by PR. XP14 passes at most 16.0, 13.8 and 18.4 uA (tt, ss, ff), which is about
